@@ -1,0 +1,190 @@
+"""One MOS transistor through the kit's PCell, with gate contacts, straps and end taps."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .kit import KitError
+from .shapes import GRID, Drawing, Primitive, Terminal, nm
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+KINDS = {model: kind for kind, model in MODELS.items()}
+
+# Our strap needs room for a Via1 pad inside each finger.
+MIN_STRAPPED_FINGER = 0.3
+TAP_GAP = 270
+TAP_WIDTH = 300
+
+
+class ParameterError(KitError):
+    pass
+
+
+@dataclass(frozen=True)
+class DeviceSpec:
+    kind: str
+    w: float
+    l: float
+    fingers: int = 1
+    name: str = "M1"
+    drain: str = "D"
+    gate: str = "G"
+    source: str = "S"
+    body: str = "B"
+
+    @property
+    def finger_width(self):
+        return self.w / self.fingers
+
+    @property
+    def model(self):
+        return MODELS[self.kind]
+
+
+def kit_limits(kit, kind):
+    params = kit.params
+
+    def um(key):
+        text = str(params[key])
+        if not text.endswith("u"):
+            raise KitError(f"the kit's PCell parameter {key} = {text} is not in um")
+        return float(text[:-1])
+
+    return {"min_l": um(f"{kind}_minL"), "max_l": um(f"{kind}_maxL"), "min_w": um(f"{kind}_minW"),
+            "max_w": um(f"{kind}_maxW"), "max_fingers": int(params[f"{kind}_maxNG"])}
+
+
+def check(kit, spec):
+    """Refuse what the PCell would draw broken or what the straps cannot reach."""
+    if spec.kind not in MODELS:
+        raise ParameterError(f"kind '{spec.kind}' is not one of {', '.join(MODELS)}")
+    limits = kit_limits(kit, spec.kind)
+    if not isinstance(spec.fingers, int) or isinstance(spec.fingers, bool):
+        raise ParameterError(f"fingers = {spec.fingers!r} is not a whole number")
+    if not 1 <= spec.fingers <= limits["max_fingers"]:
+        raise ParameterError(f"fingers = {spec.fingers} is outside 1 to {limits['max_fingers']} ({spec.kind}_maxNG)")
+
+    if spec.l < limits["min_l"] - 1e-9:
+        raise ParameterError(f"l = {spec.l:.6g} um is under the kit's minimum of {limits['min_l']} um ({spec.kind}_minL)")
+    if spec.l > limits["max_l"] + 1e-9:
+        raise ParameterError(f"l = {spec.l:.6g} um is over the kit's maximum of {limits['max_l']} um ({spec.kind}_maxL)")
+    _on_grid("l", spec.l, GRID)
+
+    finger = spec.finger_width
+    if finger < limits["min_w"] - 1e-9:
+        raise ParameterError(f"finger width w/fingers = {finger:.6g} um is under the kit's minimum of "
+                             f"{limits['min_w']} um ({spec.kind}_minW)")
+    if finger > limits["max_w"] + 1e-9:
+        raise ParameterError(f"finger width w/fingers = {finger:.6g} um is over the kit's maximum of "
+                             f"{limits['max_w']} um ({spec.kind}_maxW)")
+    _on_grid("finger width w/fingers", finger, GRID)
+    if finger < 0.3 - 1e-9:
+        # The PCell leaves such a finger without contacts unless it is a multiple of 10 nm.
+        _on_grid("finger width w/fingers under 0.3 um", finger, 10)
+    if finger < MIN_STRAPPED_FINGER - 1e-9:
+        raise ParameterError(f"finger width w/fingers = {finger:.6g} um is under {MIN_STRAPPED_FINGER} um, "
+                             "the least that holds the drain strap's Via1 pad")
+
+
+def _on_grid(what, value_um, step_nm):
+    scaled = value_um * 1000 / step_nm
+    if abs(scaled - round(scaled)) > 1e-6:
+        raise ParameterError(f"{what} = {value_um:.6g} um is no multiple of {step_nm} nm")
+
+
+def _pcell(kit, layout, spec):
+    params = {"w": f"{spec.w:.6g}u", "l": f"{spec.l:.6g}u", "ng": str(spec.fingers)}
+    cell = layout.create_cell(spec.kind, kit.library.name(), params)
+    if cell is None:
+        raise KitError(f"the kit's library gave no {spec.kind} PCell")
+    return cell
+
+
+def _shapes(kit, cell, name):
+    region = db.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.layer(name))))
+    return sorted((box.bbox() for box in region.merged().each()), key=lambda box: (box.left, box.bottom))
+
+
+def device(kit, layout, spec, taps=True):
+    """Draw one transistor. Its terminals are the gate bar (Metal1), the source bar (Metal1),
+    the drain bar (Metal2) and, with taps, the two end taps (Metal1)."""
+    check(kit, spec)
+    cell = layout.create_cell(f"{spec.kind}_{spec.name}")
+    core = _pcell(kit, layout, spec)
+    cell.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+    draw = Drawing(kit, cell)
+
+    active = _shapes(kit, core, "Activ")
+    if len(active) != 1:
+        raise KitError(f"the {spec.kind} PCell drew {len(active)} diffusions, not one")
+    active = active[0]
+    gates = [box for box in _shapes(kit, core, "GatPoly")]
+    strips = _shapes(kit, core, "Metal1")
+    if len(gates) != spec.fingers or len(strips) != spec.fingers + 1:
+        raise KitError(f"the {spec.kind} PCell drew {len(gates)} gates and {len(strips)} strips for {spec.fingers} fingers")
+    finger = active.height()
+    space_m1 = nm(kit.rule("M1_b"))
+    cont = nm(kit.rule("Cnt_a"))
+    poly_over_cont = nm(kit.rule("Cnt_d"))
+    endcap = nm(kit.rule("M1_c1"))
+
+    # gate bar
+    gate_bottom = active.top + space_m1
+    gate_top = gate_bottom + cont + 2 * endcap
+    centres = [(gate.left + gate.right) // 2 for gate in gates]
+    for centre in centres:
+        draw.box("Cont", db.Box(centre - cont // 2, gate_bottom + endcap, centre + cont // 2, gate_bottom + endcap + cont))
+    poly_reach = cont // 2 + poly_over_cont
+    draw.box("GatPoly", db.Box(centres[0] - poly_reach, gate_bottom + endcap - poly_over_cont,
+                               centres[-1] + poly_reach, gate_bottom + endcap + cont + poly_over_cont))
+    for gate in gates:
+        draw.box("GatPoly", db.Box(gate.left, gate.top - 10, gate.right, gate_bottom + endcap))
+    gate_bar = draw.box("Metal1", db.Box(centres[0] - cont // 2 - endcap, gate_bottom,
+                                         centres[-1] + cont // 2 + endcap, gate_top))
+
+    # source bar
+    sources, drains = strips[0::2], strips[1::2]
+    source_top = active.bottom - space_m1
+    source_bar = draw.box("Metal1", db.Box(sources[0].left, source_top - cont - 2 * endcap, sources[-1].right, source_top))
+    for strip in sources:
+        draw.box("Metal1", db.Box(strip.left, source_top - 10, strip.right, strip.bottom + 10))
+
+    # drain bar
+    via = nm(kit.rule("V1_a"))
+    via_endcap = nm(kit.rule("V1_c1"))
+    pad = via + 2 * via_endcap
+    middle = (active.bottom + active.top) // 2
+    for strip in drains:
+        centre = (strip.left + strip.right) // 2
+        box = db.Box(centre - pad // 2, middle - pad // 2, centre - pad // 2 + pad, middle - pad // 2 + pad)
+        draw.box("Metal1", box)
+        draw.vias(box)
+    left = (drains[0].left + drains[0].right) // 2 - pad // 2
+    right = (drains[-1].left + drains[-1].right) // 2 - pad // 2 + pad
+    shortfall = max(0, -(-round(kit.rule("Mn_d") * 1e6) // pad) - (right - left))
+    shortfall = GRID * -(-shortfall // (2 * GRID))
+    drain_bar = draw.box("Metal2", db.Box(left - shortfall, middle - pad // 2, right + shortfall, middle - pad // 2 + pad))
+
+    terminals = [Terminal(spec.gate, "Metal1", gate_bar), Terminal(spec.source, "Metal1", source_bar),
+                 Terminal(spec.drain, "Metal2", drain_bar)]
+    if taps:
+        terminals += _end_taps(kit, draw, spec, active, source_bar.bottom, gate_top)
+    return Primitive(cell, terminals)
+
+
+def _end_taps(kit, draw, spec, active, bottom, top):
+    enclosure = nm(kit.rule("Cnt_c"))
+    terminals = []
+    columns = [db.Box(active.left - TAP_GAP - TAP_WIDTH, bottom, active.left - TAP_GAP, top),
+               db.Box(active.right + TAP_GAP, bottom, active.right + TAP_GAP + TAP_WIDTH, top)]
+    for column in columns:
+        draw.box("Activ", column)
+        draw.contacts(column)
+        metal = draw.box("Metal1", column.enlarged(-enclosure, -(enclosure - nm(kit.rule("M1_c1")))))
+        if spec.kind == "nmos":
+            draw.box("pSD", column.enlarged(TAP_GAP - nm(kit.rule("pSD_d")), TAP_GAP - nm(kit.rule("pSD_d"))))
+        terminals.append(Terminal(spec.body, "Metal1", metal))
+    if spec.kind == "pmos":
+        well = nm(kit.rule("NW_e"))
+        draw.box("NWell", db.Box(columns[0].left - well, bottom - well, columns[1].right + well, top + well))
+    return terminals

@@ -1,0 +1,117 @@
+"""Terminals, primitives and the drawing steps that every primitive shares. Coordinates are in nm."""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+GRID = 5
+
+
+def nm(um):
+    """um to nm, on the 5 nm grid."""
+    value = round(um * 1000)
+    return int(GRID * round(value / GRID))
+
+
+@dataclass
+class Terminal:
+    net: str
+    layer: str
+    box: db.Box
+
+    def transformed(self, trans):
+        return Terminal(self.net, self.layer, self.box.transformed(trans))
+
+
+@dataclass
+class Primitive:
+    cell: db.Cell
+    terminals: list = field(default_factory=list)
+
+    def on(self, net):
+        return [terminal for terminal in self.terminals if terminal.net == net]
+
+    def nets(self):
+        return sorted({terminal.net for terminal in self.terminals})
+
+    def placed(self, trans):
+        return [terminal.transformed(trans) for terminal in self.terminals]
+
+
+class Drawing:
+    """Draws kit layers into one cell."""
+
+    def __init__(self, kit, cell):
+        self.kit, self.cell, self.layout = kit, cell, cell.layout()
+
+    def index(self, name):
+        return self.layout.layer(*self.kit.layer(name))
+
+    def box(self, name, box):
+        self.cell.shapes(self.index(name)).insert(box)
+        return box
+
+    def region(self, name, region):
+        self.cell.shapes(self.index(name)).insert(region)
+
+    def label(self, metal, text, point):
+        self.cell.shapes(self.index(f"{metal}.text")).insert(db.Text(text, db.Trans(point)))
+
+    def cuts(self, name, box, size, space, enclosure=0):
+        """The most cuts of one size that fit in a box, centred."""
+        inner = box.enlarged(-enclosure, -enclosure)
+        columns = (inner.width() + space) // (size + space)
+        rows = (inner.height() + space) // (size + space)
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no {name} cut of {size} nm fits in {box} with {enclosure} nm enclosure")
+        width, height = columns * (size + space) - space, rows * (size + space) - space
+        left = inner.left + _on_grid((inner.width() - width) // 2)
+        bottom = inner.bottom + _on_grid((inner.height() - height) // 2)
+        shapes = self.cell.shapes(self.index(name))
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * (size + space), bottom + row * (size + space)
+                shapes.insert(db.Box(x, y, x + size, y + size))
+        return columns * rows
+
+    def contacts(self, box, enclosure=None):
+        kit = self.kit
+        return self.cuts("Cont", box, nm(kit.rule("Cnt_a")), nm(kit.rule("Cnt_b")),
+                         nm(kit.rule("Cnt_c")) if enclosure is None else enclosure)
+
+    def vias(self, box):
+        """Via1 in a box that both metals cover with the end-cap enclosure."""
+        kit = self.kit
+        return self.cuts("Via1", box, nm(kit.rule("V1_a")), nm(kit.rule("V1_b1")), nm(kit.rule("V1_c1")))
+
+    def ring(self, name, outer, width):
+        """A closed ring inside the box outer."""
+        inner = outer.enlarged(-width, -width)
+        if inner.empty() or inner.width() <= 0 or inner.height() <= 0:
+            raise ValueError(f"a {name} ring of {width} nm does not fit in {outer}")
+        self.region(name, db.Region(outer) - db.Region(inner))
+        return inner
+
+    def contact_ring(self, outer, width):
+        """Contacts along the centre line of a ring of the given width."""
+        size, space = nm(self.kit.rule("Cnt_a")), nm(self.kit.rule("Cnt_b"))
+        offset = (width - size) // 2
+        line = outer.enlarged(-offset, -offset)
+        count = 0
+        for box in _ring_sides(line, size, space):
+            count += self.cuts("Cont", box, size, space)
+        return count
+
+
+def _on_grid(value):
+    return GRID * math.floor(value / GRID)
+
+
+def _ring_sides(line, size, space):
+    """Four strips one cut wide along a box, the side strips kept clear of the corner cuts."""
+    bottom = db.Box(line.left, line.bottom, line.right, line.bottom + size)
+    top = db.Box(line.left, line.top - size, line.right, line.top)
+    left = db.Box(line.left, line.bottom + size + space, line.left + size, line.top - size - space)
+    right = db.Box(line.right - size, line.bottom + size + space, line.right, line.top - size - space)
+    return [bottom, top] + [side for side in (left, right) if side.height() >= size]
