@@ -15,7 +15,7 @@ RING_TIE_ENCLOSURE = 240
 RING_TO_GUARD = 300
 
 
-def isolated_well(kit, layout, specs, body, ring, guard, name="isowell", guard_ring=True):
+def isolated_well(kit, layout, specs, body, ring, guard, name="isowell"):
     """Place the NMOS devices of specs in a row in one isolated p-well. Every device's body must be the net body."""
     if not specs:
         raise ParameterError("an isolated well needs at least one device")
@@ -59,10 +59,9 @@ def isolated_well(kit, layout, specs, body, ring, guard, name="isowell", guard_r
     terminals.append(Terminal(ring, "Metal1", _ring_side(tie, RING_WIDTH - 2 * RING_TIE_ENCLOSURE)))
 
     # guard ring
-    if guard_ring:
-        outer = well_outer.enlarged(RING_TO_GUARD + GUARD_WIDTH, RING_TO_GUARD + GUARD_WIDTH)
-        _tap_ring(kit, draw, outer, GUARD_WIDTH, p_type=True, implant_enclosure=IMPLANT_ENCLOSURE)
-        terminals.append(Terminal(guard, "Metal1", _ring_side(outer, GUARD_WIDTH)))
+    outer = well_outer.enlarged(RING_TO_GUARD + GUARD_WIDTH, RING_TO_GUARD + GUARD_WIDTH)
+    _tap_ring(kit, draw, outer, GUARD_WIDTH, p_type=True, implant_enclosure=IMPLANT_ENCLOSURE)
+    terminals.append(Terminal(guard, "Metal1", _ring_side(outer, GUARD_WIDTH)))
     return Primitive(cell, terminals)
 
 
