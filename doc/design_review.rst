@@ -1,0 +1,106 @@
+Design review
+=============
+
+The first release plan was read for three kinds of failure: ordinary operation, limits and mode
+changes, and budgets. The cases were worked with a schematic-level rebuild of the pump (ideal
+capacitors, the kit's PSP models) and an ideal-switch model. This table keeps each case, how severe
+it is, what the plan does about it, and the test or run that covers it. A run that belongs to a
+later part of the plan is named as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - At ff and 85 C with VOUT held at 0.9 V the FBB pump delivered 15.8 uA against the twin's
+       14.9 uA, a ratio of 1.06. Three stages of 3.6 pF at 10 MHz can deliver at most
+       2fC(1.6 V - 0.9 V)/3 = 16.8 uA into 0.9 V, so even a lossless FBB pump stays near 1.1 to
+       1.3 times the twin there, short of fbb_gain's 1.2.
+     - Blocks a requirement.
+     - A sizing study sweeps switch width against capacitance at fast_hot and slow_cold together
+       and scores fbb_gain, vout_1u and startup at each point. If no point holds all three, the
+       gain row is carried out of reach with the bound above and three recorded attempts.
+     - The sizing sweep in characterise/ and the gain bench (both not built yet). The fbb_gain
+       row stays on the pending list meanwhile.
+   * - 2
+     - Six 4 pF capacitors on a common-centroid grid with a ring of full-size dummy units take
+       about 27,600 um2 of the 30,000 um2 core, because MIM.c encloses each unit in 0.6 um of
+       Metal5 and units of different capacitors need Metal5 spacing.
+     - Blocks a requirement.
+     - All pump capacitors share one common-centroid array with a narrow MIM strip as the dummy
+       ring, switches and wells go under the array where the rules allow, and the footprint per pF
+       is measured on ``caparray_test`` before the capacitance is chosen.
+     - The footprint of ``caparray_test`` and the core_area row (both not built yet).
+   * - 3
+     - The slow corner first took the strong MIM corner (wcs, 1.1 times nominal). At ss and
+       -40 C start-up took 37.8 us with 4.4 pF and 42.5 us with 3.6 pF, so wcs hid 12 % of the
+       start-up time.
+     - Degrades a figure.
+     - Both extreme corners take the weak MIM corner, bcs.
+     - The corners of the locked specification.
+   * - 4
+     - Each rival body map in the sign-off configuration adds about 12 minutes of benches at
+       three corners, and two of them push CI past its 60 minutes.
+     - Blocks a requirement.
+     - Rival maps are studied in characterise/, outside ``signoff/pump.toml``. The CI time table
+       is redone from the first timed extracted runs.
+     - The time of each step, which ``.ci/run`` prints.
+   * - 5
+     - About 0.2 pF of gate, overlap and junction load on each of the six pumped nodes draws about
+       1.9 uW from the clocks against 1.6 uW of ideal input, which holds efficiency near 40 % at
+       1 uA before any switch loss.
+     - Degrades a figure (a stretch row).
+     - The row stays a stretch at its target. The datasheet states the estimate, and the sizing
+       study records efficiency at every point.
+     - The efficiency row and the sizing sweep (both not built yet).
+   * - 6
+     - At ss and -40 C, started from rest with the 1 uA sink on, VOUT fell below ground, the
+       stage-2 NMOS well (body and ring on VOUT) was reverse-biased and the pump stayed dead.
+       With 900 kOhm VOUT reached 0.8 V only at 118 us.
+     - Blocks a requirement.
+     - The load bench switches the sink on once VOUT passes 0.8 V, as a load held off by
+       power-good would be, and the datasheet says so. The two from-rest cases stay in
+       characterise/ as listed misses and enter the sizing study.
+     - The load bench and the two from-rest cases (not built yet).
+   * - 7
+     - A three-stage ring of 1 um LV inverters on the 0.4 V rail ran at 0.52 MHz at ss and -40 C,
+       32 MHz at typical and 259 MHz at ff and 85 C. At 0.5 MHz the pump took 87 us to start
+       20 pF and could not hold 1 uA.
+     - Degrades a figure (next release).
+     - This release sweeps the pump against clock frequency at slow_cold and runs a bare ring on
+       0.4 V at three corners, and the next release is planned from those data.
+     - The two sweeps in characterise/ (not built yet).
+   * - 8
+     - The half-phase mismatch was 0.45 % as designed, 43 % with a stage-1 capacitor halved,
+       92 % with a stage-3 capacitor halved and 1.8 % with a bias-stage capacitor halved, so a
+       halved bias-stage capacitor passes the mismatch row.
+     - Minor.
+     - The planted fault halves a stage-1 capacitor. A bias-stage capacitor error is caught by
+       LVS alone, and this table says so.
+     - The capacitor faults in ``signoff/pump.toml`` (not built yet).
+   * - 9
+     - Netgen merges parallel MIM units by area and by perimeter, each to 1 %. One 4 pF device in
+       the schematic against 16 units in the layout fails on perimeter.
+     - Blocks LVS.
+     - The schematic shows each capacitor as the layout's unit with m equal to the unit count.
+     - LVS of ``caparray_test`` and of both pumps (not built yet).
+   * - 10
+     - Under the paper's body map VOUT = (V3 - V1) + V1, where the two terms are the forward bias
+       of the stage-3 and stage-1 PMOS wells, so VOUT of 0.9 V needs one of them at 0.45 V or
+       more. The probe showed 0.75 V at typical.
+     - Blocks a requirement.
+     - ``pump_fbb`` is built as specified. The three forward-bias rows are carried out of reach
+       with this analysis and three recorded attempts, and the vertical bipolars that the models
+       leave out are estimated with pnpMPA and a hand calculation.
+     - The three forward-bias rows in every sign-off run and the forward-bias study (not built
+       yet). The rows stay on the pending list meanwhile.
+
+Two concerns came without numbers. An ABBA pair whose end diffusions both belong to one device
+loads U and D unequally, so the plan asks for equal drain diffusion in the extracted netlist of
+each pair. The FBB current figures leave out the vertical bipolars of forward-biased wells, which
+case 10's estimate takes in.

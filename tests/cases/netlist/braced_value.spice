@@ -1,0 +1,4 @@
+.subckt isowell_test D1 G1 S1 B
+XM1 D1 G1 S1 B sg13_lv_nmos
++ w={2*wn} l=0.13u ng=10 m=1
+.ends
