@@ -1,0 +1,78 @@
+# Primitives
+
+Each primitive draws one cell with `klayout.db` and returns it with its terminals, each a metal
+box with a net name. A device's body is a terminal like its drain, so a layout script can group
+devices by body net and draw one well for each.
+
+## Device
+
+`obelo.device.device` places one sg13_lv_nmos or sg13_lv_pmos through the kit's SG13_dev PCell
+and draws the rest around it.
+
+| terminal | metal | where |
+|---|---|---|
+| gate | Metal1 | a bar above the fingers, on a poly bar with one contact over every finger |
+| source | Metal1 | a bar below the fingers, joining the source strips |
+| drain | Metal2 | a bar across the middle, on a Via1 pad on every drain strip |
+| body | Metal1 | a contacted tap column at each end, p+ for NMOS and n+ in the NWell for PMOS |
+
+The PCell takes w as the total width and ng as the number of fingers. Before drawing, the
+primitive refuses any parameter that the PCell would draw broken or that the model would not
+hold, and names the parameter and the limit.
+
+| parameter | limit | from |
+|---|---|---|
+| l | 0.13 um to 10 um, on the 5 nm grid | nmos_minL, nmos_maxL (pmos alike) |
+| finger width w/ng | 0.15 um to 10 um, on the 5 nm grid | nmos_minW, nmos_maxW |
+| finger width under 0.3 um | a multiple of 10 nm | the PCell draws no contacts otherwise |
+| finger width | at least 0.3 um | room for the drain strap's Via1 pad, our own limit |
+| ng | 1 to 100 | nmos_maxNG |
+
+## Isolated well
+
+`obelo.isowell.isolated_well` places NMOS devices with the same body net in a row, inside one
+p-well isolated by nBuLay. From the inside out it draws these rings.
+
+| ring | layers | width | spacing and its rule |
+|---|---|---|---|
+| body tap | p+ Activ, pSD, Cont, Metal1 | 0.30 um | 0.45 um from the devices, pSD.b |
+| n-ring | NWell, n+ tie with Cont and Metal1 | 1.05 um | 0.60 um from the body tap, nmosi.b and nmosi.c |
+| nBuLay | nBuLay | the whole well | ends 0.40 um inside the n-ring's outer edge, as the kit's isolbox does |
+| guard | p+ Activ, pSD, Cont, Metal1 | 0.30 um | 0.30 um outside the n-ring, NW.f |
+
+The n-ring follows the kit's isolbox PCell: its inner 0.65 um lies on nBuLay, which nmosi.d asks
+to be at least 0.62 um. nmosi.b asks 1.24 um of nBuLay around any diffusion in the isolated
+p-well, and that sets the 0.60 um between body tap and n-ring. Body, ring and guard are the
+terminals `body`, `ring` and `guard`, each its own net.
+
+Each device keeps its end taps inside the well, so every NMOS diffusion has a contacted p+ tap
+within 0.27 um. In the pumps the n-ring is tied to the well's body net. In `isowell_test` it is a
+port of its own, ISO, so that extraction shows body, ring and substrate as three nets.
+
+### What Magic extracts
+
+Magic draws p-well only around diffusion, grown by 0.13 um with gaps under 0.84 um closed. A trial
+with `signoff extract` on one NMOS with a single p+ tap at 1.1, 1.105, 1.5, 3, 20, 20.005 and
+25 um from its diffusion gave the body on the tap's net at every distance
+(tests/cases/guard_ring.py records the lines). The extractor takes all of nBuLay that no NWell
+covers as one body node, and only an NWell across the well split the body into a net of its own.
+The guard-ring check therefore takes each such piece of nBuLay as one isolated p-well, and holds
+the distance from NMOS diffusion to a contacted body tap to LU.b's 20 um.
+
+### isowell_test
+
+Two NMOS of w = 30 um, l = 0.13 um and ng = 10 share one isolated well. `make` builds it from
+design/isowell_test.sch, and `signoff run signoff/pump.toml` passes DRC, LVS and extraction on
+it, with an area of 204.4 um2. The extracted netlist puts every finger's body on B, apart from
+the ring ISO and the substrate GND:
+
+    X0 D2 G2 S2 B sg13_lv_nmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=3u l=0.13u pre_layout=0
+
+## Guard-ring check
+
+`python3 -m obelo.checks.guard_ring FILE.gds ...` runs on every built layout in `make`. It flags
+any nBuLay region without a closed, contacted NWell ring, any isolated p-well holding NMOS
+without a contacted body tap within 20 um, and any isolated well or n-well without a closed,
+contacted p+ guard ring connected to GND. Contacts along a ring may lie at most 12 um apart, twice
+the 6 um of tie that LU.c1 and LU.d1 allow beyond a contact. A missing, garbled or ambiguous GDS
+fails with exit 2.
