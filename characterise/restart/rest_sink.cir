@@ -10,7 +10,8 @@ vckb ckb 0 pulse(0.4 0 50n 1n 1n 49n 100n)
 
 xpump v0 v1 v2 v3 v4 u1 d1 u2 d2 u3 d3 u4 d4 ck ckb pump_fbb c=3.6p cbias=0.36p
 cload v3 0 20p
-xsink v3 sink
+venable enable 0 1
+xsink v3 enable sink
 
 .control
 tran 2n 300u uic

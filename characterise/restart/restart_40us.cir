@@ -1,34 +1,31 @@
-* load restart at slow_cold
+* load restart after a 40 us outage at slow_cold
 .lib cornerMOSlv.lib mos_ss
 .include pump.inc
 .include load.inc
 .temp -40
 
-* input and clocks, off from 100 us to 120 us
-ven enable 0 pwl(0 1 100u 1 100.01u 0 120u 0 120.01u 1)
-bvin v0 0 v = 0.4*v(enable)
+* input and clocks, off from 100 us to 140 us
+vpower power 0 pwl(0 1 100u 1 100.01u 0 140u 0 140.01u 1)
+bvin v0 0 v = 0.4*v(power)
 vclock clock 0 pulse(0 0.4 50n 1n 1n 49n 100n)
-bck ck 0 v = v(clock)*v(enable)
-bckb ckb 0 v = (0.4 - v(clock))*v(enable)
+bck ck 0 v = v(clock)*v(power)
+bckb ckb 0 v = (0.4 - v(clock))*v(power)
 
 xpump v0 v1 v2 v3 v4 u1 d1 u2 d2 u3 d3 u4 d4 ck ckb pump_fbb c=3.6p cbias=0.36p
 cload v3 0 20p
 
-* sink latched on at power-good
-* Keep the switch closed down to -0.2 V so that the sink stays on through the outage.
-spowergood v3 sinknode v3 0 powergood off
-.model powergood sw vt=0.3 vh=0.5 ron=1 roff=1e12
-xsink sinknode sink
+xpowergood v3 enable powergood
+xsink v3 enable sink
 
 .control
 tran 2n 300u uic
 meas tran t_on when v(v3)=0.8 rise=1
 meas tran v_before avg v(v3) from=95u to=100u
 meas tran i_before avg i(v.xsink.vsense) from=95u to=100u
-meas tran v_outage find v(v3) at=120u
-meas tran v1_outage find v(v1) at=120u
-meas tran v2_outage find v(v2) at=120u
-meas tran t_back when v(v3)=0.8 rise=1 td=120u
+meas tran v_outage find v(v3) at=140u
+meas tran v1_outage find v(v1) at=140u
+meas tran v2_outage find v(v2) at=140u
+meas tran t_back when v(v3)=0.8 rise=1 td=140u
 meas tran v_end avg v(v3) from=295u to=300u
 meas tran i_end avg i(v.xsink.vsense) from=295u to=300u
 meas tran v1_end avg v(v1) from=295u to=300u
