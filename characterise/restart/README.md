@@ -3,7 +3,7 @@
 ## Design
 
 These decks run `pump_fbb` at schematic level at slow_cold to see whether it restarts, or starts
-from rest, into a load that conducts only above ground. `pump.inc` holds the doubler stage and the
+from rest, into a load that conducts only above ground. characterise/pump.inc holds the doubler stage and the
 pump with the paper's body map. The pump has three stages of 30 um NMOS and 60 um PMOS switches of
 0.13 um length and the bias stage with 3 um and 6 um switches. The plan does not size the bias
 stage, so its 0.4 pF is a guess taken over from the design review's decks.
@@ -27,8 +27,8 @@ same case with a real device whose knee comes from the kit model.
 
 | load | model | defined in |
 |---|---|---|
-| 1 uA sink | behavioural current 1 uA (1 - exp(-VOUT / 50 mV)), zero at and below ground | `load.inc`, `sink` |
-| NMOS mirror | two sg13_lv_nmos of 2 um / 10 um, 0.92 uA reference, 1.00 uA at 0.9 V | `load.inc`, `mirror` |
+| 1 uA sink | behavioural current 1 uA (1 - exp(-VOUT / 50 mV)), zero at and below ground | characterise/load.inc, `sink` |
+| NMOS mirror | two sg13_lv_nmos of 2 um / 10 um, 0.92 uA reference, 1.00 uA at 0.9 V | characterise/load.inc, `mirror` |
 | 900 kOhm | resistor | deck |
 | ideal 1 uA | current source, as in the design review | deck |
 
@@ -68,7 +68,7 @@ succeeds only while the output capacitor keeps VOUT above ground through the out
 
 ## Running
 
-The Makefile copies each deck with `.spiceinit` and the include files into its own folder under
+The Makefile copies each deck with characterise/.spiceinit and the include files into its own folder under
 `$(RUN)` (default `/tmp/characterise-restart`) and prints the measurements. `.spiceinit` sets the
 kit's model path, loads the PSP OSDI module and runs ngspice on one thread.
 

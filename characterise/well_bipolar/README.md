@@ -3,8 +3,8 @@
 ## Design
 
 These decks add the vertical bipolars of the forward-biased wells to `pump_fbb` at schematic level
-and measure how much they take from the pump. `pump.inc` is the same pump as in
-characterise/restart. It has three stages of 30 um NMOS and 60 um PMOS switches, the bias stage with
+and measure how much they take from the pump. The pump is characterise/pump.inc, which
+characterise/restart uses too. It has three stages of 30 um NMOS and 60 um PMOS switches, the bias stage with
 3 um and 6 um switches and a guessed 0.4 pF, the paper's body map, and ideal capacitors. Ideal
 capacitors are acceptable because this is a study and no signed-off block.
 
@@ -119,7 +119,7 @@ review, finding 1), and the load case there has not been run.
 
 ## Running
 
-The Makefile copies each deck with `.spiceinit` and the include files into its own folder under
+The Makefile copies each deck with characterise/.spiceinit and the include files into its own folder under
 `$(RUN)` (default `/tmp/characterise-well-bipolar`) and prints the measurements. `.spiceinit` sets
 the kit's model path, loads the PSP OSDI module and runs ngspice on one thread.
 
