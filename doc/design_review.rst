@@ -2,8 +2,10 @@ Design review
 =============
 
 The first release plan was read for three kinds of failure: ordinary operation, limits and mode
-changes, and budgets. The cases were worked with a schematic-level rebuild of the pump (ideal
-capacitors, the kit's PSP models) and an ideal-switch model. This table keeps each case, how severe
+changes, and budgets. Cases 1 to 10 were worked with a schematic-level rebuild of the pump (ideal
+capacitors, the kit's PSP models) and an ideal-switch model. Cases 11 and 12 came from a second
+reading of the plan and were simulated with the decks in characterise/restart and
+characterise/well_bipolar. This table keeps each case, how severe
 it is, what the plan does about it, and the test or run that covers it. A run that belongs to a
 later part of the plan is named as not built yet.
 
@@ -61,7 +63,9 @@ later part of the plan is named as not built yet.
    * - 6
      - At ss and -40 C, started from rest with the 1 uA sink on, VOUT fell below ground, the
        stage-2 NMOS well (body and ring on VOUT) was reverse-biased and the pump stayed dead.
-       With 900 kOhm VOUT reached 0.8 V only at 118 us.
+       With 900 kOhm VOUT reached 0.8 V only at 118 us. VOUT fell below ground only because the
+       sink was an ideal source. A load that conducts only above ground left it at 14 mV, and the
+       pump stayed dead all the same (case 11).
      - Blocks a requirement.
      - The load bench switches the sink on once VOUT passes 0.8 V, as a load held off by
        power-good would be, and the datasheet says so. The two from-rest cases stay in
@@ -99,6 +103,29 @@ later part of the plan is named as not built yet.
        leave out are estimated with pnpMPA and a hand calculation.
      - The three forward-bias rows in every sign-off run and the forward-bias study (not built
        yet). The rows stay on the pending list meanwhile.
+
+   * - 11
+     - The load bench switches its sink on only once VOUT passes 0.8 V, so vout_1u can pass on a
+       pump that cannot start into its rated load. At slow_cold a 1 uA load that conducts only
+       above ground, connected from rest, held VOUT at 14 mV, and after a 40 us outage the pump
+       stayed dead. The pump has no power-good output to hold a load off.
+     - Blocks a requirement.
+     - The load bench runs from rest with the 1 uA load connected, a load of kit devices that
+       conducts only above ground, and vout_1u stays pending until the pump starts into it. If no
+       sizing achieves that, ``pump_fbb`` gets a transistor-level load switch with undervoltage
+       release.
+     - characterise/restart, and the load bench (not built yet), whose rules doc/benches.md
+       holds. The vout_1u row stays on the pending list.
+   * - 12
+     - The models leave out the vertical NPN of each isolated well (n+ emitter, p-well base,
+       nBuLay collector on the body net) and the PNP of each n-well. With an NPN gain of 20 the
+       FBB current held at 0.9 V fell by 3.9 % at fast_hot, where the gain row is already in
+       doubt, and at typical the stage-2 well drew 2.6 uA from VOUT in the load run.
+     - Degrades a figure.
+     - The load, gain and start-up decks carry NPN and PNP estimates at the labelled nodes, and a
+       row counts as met only at the high-gain estimate.
+     - characterise/well_bipolar, and the load, gain and start-up benches (not built yet), whose
+       rules doc/benches.md holds.
 
 Two concerns came without numbers. An ABBA pair whose end diffusions both belong to one device
 loads U and D unequally, so the plan asks for equal drain diffusion in the extracted netlist of
