@@ -49,10 +49,15 @@ def kit_root(name=KIT_NAME):
     return root
 
 
-def _layer_table(root):
-    path = root / "libs.tech/klayout/tech/sg13g2.lyp"
+def _kit_file(root, relative, what):
+    path = root / relative
     if not path.is_file():
-        raise KitError(f"the kit's layer properties are missing: {path}")
+        raise KitError(f"the kit's {what} are missing: {path}")
+    return path
+
+
+def _layer_table(root):
+    path = _kit_file(root, "libs.tech/klayout/tech/sg13g2.lyp", "layer properties")
     table = {}
     for entry in ElementTree.parse(path).getroot().iter("properties"):
         name, source = entry.findtext("name"), entry.findtext("source")
@@ -65,17 +70,13 @@ def _layer_table(root):
 
 
 def _rules(root):
-    path = root / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-    if not path.is_file():
-        raise KitError(f"the kit's rule values are missing: {path}")
+    path = _kit_file(root, "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json", "rule values")
     return {name: float(value) for name, value in json.loads(path.read_text())["drc_rules"].items()
             if isinstance(value, (int, float))}
 
 
 def _params(root):
-    path = root / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
-    if not path.is_file():
-        raise KitError(f"the kit's PCell parameters are missing: {path}")
+    path = _kit_file(root, "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json", "PCell parameters")
     return json.loads(path.read_text())["techParams"]
 
 
