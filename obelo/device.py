@@ -118,11 +118,10 @@ def device(kit, layout, spec, taps=True):
     if len(active) != 1:
         raise KitError(f"the {spec.kind} PCell drew {len(active)} diffusions, not one")
     active = active[0]
-    gates = [box for box in _shapes(kit, core, "GatPoly")]
+    gates = _shapes(kit, core, "GatPoly")
     strips = _shapes(kit, core, "Metal1")
     if len(gates) != spec.fingers or len(strips) != spec.fingers + 1:
         raise KitError(f"the {spec.kind} PCell drew {len(gates)} gates and {len(strips)} strips for {spec.fingers} fingers")
-    finger = active.height()
     space_m1 = nm(kit.rule("M1_b"))
     cont = nm(kit.rule("Cnt_a"))
     poly_over_cont = nm(kit.rule("Cnt_d"))
