@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-from obelo import load_kit
+from obelo import KitError, load_kit
 from obelo.isowell import isolated_well
 from obelo.netlist import read_netlist
 from obelo.place import label_ports
@@ -26,6 +26,8 @@ def build(netlist_path, gds_path):
 
     terminals, x = [], 0
     for body, instances in schematic.by_body().items():
+        if body not in RINGS:
+            raise KitError(f"{netlist_path}: the body net {body} has no n-ring net in {__file__}")
         well = isolated_well(kit, layout, [instance.spec() for instance in instances], body, RINGS[body], GUARD,
                              name=f"isowell_{body}")
         box = well.cell.bbox()
