@@ -208,7 +208,7 @@ def _number(value):
     return "0" if text == "-0" else text
 
 
-def _open(flat, openings):
+def _open(openings):
     return f", open at {' and '.join(openings)}" if openings else ""
 
 
@@ -233,7 +233,7 @@ def _isolation(flat, buried, name):
     rings = [polygon for polygon in overlap.each() if polygon.holes()]
     if not rings:
         return [f"{name} has no closed NWell ring over it"
-                + _open(flat, flat.openings(overlap, buried - flat.nwell))]
+                + _open(flat.openings(overlap, buried - flat.nwell))]
 
     findings = []
     enclosed = db.Region()
@@ -277,7 +277,7 @@ def _ring(flat, region, target, name, missing, ground=False):
     along, and otherwise they are those of the innermost ring."""
     rings = flat.rings_around(region, target)
     if not rings:
-        return [missing + _open(flat, flat.openings(region, target))]
+        return [missing + _open(flat.openings(region, target))]
     results = [_ring_faults(flat, ring, name, ground) for ring, _ in rings]
     return [] if any(not faults for faults in results) else results[0]
 

@@ -15,7 +15,7 @@ import klayout.db as db
 
 from obelo.device import DeviceSpec, device
 from obelo.isowell import (BURIED_INSET, GUARD_WIDTH, IMPLANT_ENCLOSURE, RING_TIE_ENCLOSURE, RING_TO_GUARD,
-                           RING_WIDTH, isolated_well)
+                           RING_WIDTH, TAP_WIDTH, isolated_well)
 from obelo.shapes import Drawing, nm
 
 GROUND = "GND"
@@ -23,7 +23,6 @@ SMALL = [DeviceSpec("nmos", 1.0, 0.13, name="M1", body="B")]
 # Two wide devices give ring sides over 20 um long, room for a 12 um contact gap.
 WIDE = [DeviceSpec("nmos", 30.0, 0.13, 10, name="M1", body="B"),
         DeviceSpec("nmos", 30.0, 0.13, 10, name="M2", body="B")]
-TAP_WIDTH = 300
 RING_GAP = 600
 AREA_LAYERS = ("Activ", "pSD", "Metal1", "NWell", "nBuLay")
 
