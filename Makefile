@@ -1,7 +1,9 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-CELLS := isowell_test
+CELLS := isowell_test xpair_test
+# cells whose cross-coupled pairs the drain check holds to their finger geometry
+PAIR_CELLS := xpair_test
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard obelo/*.py)
@@ -21,8 +23,12 @@ build/gds/%.gds: layout/%.py build/netlist/%.spice $(LIBRARY)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/$*.py build/netlist/$*.spice $@
 
-checks: $(LAYOUTS)
+checks: $(LAYOUTS) $(NETLISTS)
 	$(PYTHON) -m obelo.checks.guard_ring $(LAYOUTS)
+	signoff extract signoff/pump.toml $(PAIR_CELLS)
+	for cell in $(PAIR_CELLS); do \
+		$(PYTHON) -m obelo.checks.drains build/netlist/$$cell.spice build/extracted/$$cell.spice --cell $$cell || exit 1; \
+	done
 
 signoff: netlists gds checks
 	signoff run signoff/pump.toml

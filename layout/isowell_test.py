@@ -5,10 +5,9 @@ import sys
 
 import klayout.db as db
 
-from obelo import KitError, load_kit
-from obelo.isowell import isolated_well
+from obelo import load_kit
 from obelo.netlist import read_netlist
-from obelo.place import label_ports
+from obelo.place import label_ports, row, wells
 from obelo.shapes import nm
 
 CELL = "isowell_test"
@@ -24,17 +23,8 @@ def build(netlist_path, gds_path):
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
 
-    terminals, x = [], 0
-    for body, instances in schematic.by_body().items():
-        if body not in RINGS:
-            raise KitError(f"{netlist_path}: the body net {body} has no n-ring net in {__file__}")
-        well = isolated_well(kit, layout, [instance.spec() for instance in instances], body, RINGS[body], GUARD,
-                             name=f"isowell_{body}")
-        box = well.cell.bbox()
-        trans = db.Trans(db.Vector(x - box.left, -box.bottom))
-        top.insert(db.CellInstArray(well.cell.cell_index(), trans))
-        terminals += well.placed(trans)
-        x += box.width() + nm(kit.rule("NBL_c"))
+    placed = wells(kit, layout, schematic, RINGS, GUARD)
+    terminals = row(top, list(placed.values()), nm(kit.rule("NBL_c")))
 
     label_ports(kit, top, schematic.ports, terminals)
     layout.write(gds_path)

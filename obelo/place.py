@@ -1,7 +1,11 @@
 """Steps that every cell's layout script shares."""
 
+import klayout.db as db
+
 from .kit import KitError
+from .pair import find_pairs
 from .shapes import Drawing
+from .wells import isolated_well, n_well
 
 
 def label_ports(kit, top, ports, terminals):
@@ -12,3 +16,53 @@ def label_ports(kit, top, ports, terminals):
         if not found:
             raise KitError(f"{top.name}: the port {port} has no terminal in the layout")
         draw.label(found[0].layer, port, found[0].box.center())
+
+
+def wells(kit, layout, schematic, rings, guard, prefix=""):
+    """One well for each body net of the schematic's MOS devices, cross-coupled pairs drawn as pairs.
+    NMOS go into isolated p-wells whose n-ring net rings names, PMOS into n-wells. Returns a dict body net to well."""
+    placed = {}
+    for body, instances in schematic.by_body().items():
+        specs = [instance.spec() for instance in instances]
+        kinds = {spec.kind for spec in specs}
+        if len(kinds) != 1:
+            raise KitError(f"{schematic.name}: the body net {body} holds both NMOS and PMOS")
+        pairs, single = find_pairs(specs)
+        items = pairs + single
+        if kinds == {"nmos"}:
+            if body not in rings:
+                raise KitError(f"{schematic.name}: the NMOS body net {body} has no n-ring net in the layout script")
+            placed[body] = isolated_well(kit, layout, items, body, rings[body], guard, name=f"{prefix}isowell_{body}")
+        else:
+            placed[body] = n_well(kit, layout, items, body, guard, name=f"{prefix}nwell_{body}")
+    return placed
+
+
+def row(top, primitives, gap):
+    """Place primitives left to right, gap apart, bottoms aligned at zero. Returns their terminals."""
+    terminals, x = [], 0
+    for primitive in primitives:
+        box = primitive.cell.bbox()
+        trans = db.Trans(db.Vector(x - box.left, -box.bottom))
+        top.insert(db.CellInstArray(primitive.cell.cell_index(), trans))
+        terminals += primitive.placed(trans)
+        x += box.width() + gap
+    return terminals
+
+
+def join(kit, top, terminals, net):
+    """Join the terminals of net, such as the bottom sides of the guard rings in a row, with one bar of their metal
+    along the lowest of them."""
+    found = [terminal for terminal in terminals if terminal.net == net]
+    layers = {terminal.layer for terminal in found}
+    if len(layers) != 1:
+        raise KitError(f"{top.name}: the terminals of {net} lie on {len(layers)} metals, not one")
+    layer = layers.pop()
+    draw = Drawing(kit, top)
+    bottom = min(terminal.box.bottom for terminal in found)
+    height = max(terminal.box.height() for terminal in found)
+    bar = draw.box(layer, db.Box(min(t.box.left for t in found), bottom, max(t.box.right for t in found),
+                                 bottom + height))
+    for terminal in found:
+        draw.box(layer, db.Box(terminal.box.left, bottom, terminal.box.right, terminal.box.top))
+    return bar

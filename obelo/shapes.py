@@ -7,6 +7,17 @@ import klayout.db as db
 
 GRID = 5
 
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# cut layer, size, space, enclosure by the lower metal, enclosure by the upper metal (rule names)
+VIAS = {
+    "Metal1": ("Via1", "V1_a", "V1_b1", "V1_c1", "V1_c1"),
+    "Metal2": ("Via2", "Vn_a", "Vn_b1", "Vn_c1", "Vn_c1"),
+    "Metal3": ("Via3", "Vn_a", "Vn_b1", "Vn_c1", "Vn_c1"),
+    "Metal4": ("Via4", "Vn_a", "Vn_b1", "Vn_c1", "Vn_c1"),
+    "Metal5": ("TopVia1", "TV1_a", "TV1_b", "TV1_c", "TV1_d"),
+    "TopMetal1": ("TopVia2", "TV2_a", "TV2_b", "TV2_c", "TV2_d"),
+}
+
 
 def nm(um):
     """um to nm, on the 5 nm grid."""
@@ -84,6 +95,20 @@ class Drawing:
         """Via1 in a box that both metals cover with the end-cap enclosure."""
         kit = self.kit
         return self.cuts("Via1", box, nm(kit.rule("V1_a")), nm(kit.rule("V1_b1")), nm(kit.rule("V1_c1")))
+
+    def stack(self, box, lower, upper):
+        """The box on every metal from lower to upper, with the most vias that fit between each pair."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        if first > last:
+            raise ValueError(f"{lower} lies above {upper}")
+        kit, count = self.kit, 0
+        for metal in METALS[first:last + 1]:
+            self.box(metal, box)
+        for metal in METALS[first:last]:
+            cut, size, space, below, above = VIAS[metal]
+            enclosure = max(nm(kit.rule(below)), nm(kit.rule(above)))
+            count += self.cuts(cut, box, nm(kit.rule(size)), nm(kit.rule(space)), enclosure)
+        return count
 
     def ring(self, name, outer, width):
         """A closed ring inside the box outer."""

@@ -3,7 +3,7 @@ import pytest
 
 from obelo import load_kit
 from obelo.device import DeviceSpec, ParameterError, device
-from obelo.isowell import isolated_well
+from obelo.wells import isolated_well
 
 
 @pytest.fixture(scope="module")

@@ -14,7 +14,7 @@ Magic's 5 nm units, which is 12.369 um2 and 14.18 um.
 import klayout.db as db
 
 from obelo.device import DeviceSpec, device
-from obelo.isowell import (BURIED_INSET, GUARD_WIDTH, IMPLANT_ENCLOSURE, RING_TIE_ENCLOSURE, RING_TO_GUARD,
+from obelo.wells import (BURIED_INSET, GUARD_WIDTH, IMPLANT_ENCLOSURE, RING_TIE_ENCLOSURE, RING_TO_GUARD,
                            RING_WIDTH, TAP_WIDTH, isolated_well)
 from obelo.shapes import Drawing, nm
 

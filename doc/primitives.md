@@ -30,7 +30,7 @@ hold, and names the parameter and the limit.
 
 ## Isolated well
 
-`obelo.isowell.isolated_well` places NMOS devices with the same body net in a row, inside one
+`obelo.wells.isolated_well` places NMOS devices with the same body net in a row, inside one
 p-well isolated by nBuLay. From the inside out it draws these rings.
 
 | ring | layers | width | spacing and its rule |
@@ -46,7 +46,8 @@ p-well, and that sets the 0.60 um between body tap and n-ring. Body, ring and gu
 terminals `body`, `ring` and `guard`, each its own net.
 
 Each device keeps its end taps inside the well, so every NMOS diffusion has a contacted p+ tap
-within 0.27 um. In the pumps the n-ring is tied to the well's body net. In `isowell_test` it is a
+within 0.27 um. A pair has no end taps, and the body tap ring lies within 1.5 um of its diffusion.
+In the pumps the n-ring is tied to the well's body net. In `isowell_test` it is a
 port of its own, ISO, so that extraction shows body, ring and substrate as three nets.
 
 ### What Magic extracts
@@ -67,6 +68,74 @@ it, with an area of 204.4 um2. The extracted netlist puts every finger's body on
 the ring ISO and the substrate GND:
 
     X0 D2 G2 S2 B sg13_lv_nmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=3u l=0.13u pre_layout=0
+
+## Cross-coupled pair
+
+`obelo.pair.pair` draws two equal transistors whose gates are crossed to each other's drain, as
+the NMOS and the PMOS switches of a doubler stage need. Both devices share one PCell diffusion of
+2n + 2 fingers, where n is the finger count of each device. A dummy finger sits at each end, and
+the fingers in between are taken two at a time. Each such unit belongs to one device and shares
+its drain strip between its two fingers, with a source strip on either side. The units follow the
+pattern ABBA (the default) or ABAB, and with ABBA and n a multiple of 4 both devices have the
+same centroid.
+
+Every drain strip is therefore an inner strip of the same width, and each device owns n / 2 of
+them. The two drains have the same area and perimeter whatever the pattern, and the end strips,
+which are narrower, belong to the dummies and the source. The dummies have drain, gate and source
+on the source net, so LVS drops them as shorted devices.
+
+| terminal | metal | where |
+|---|---|---|
+| drain of A | Metal2 | a track across the upper half of the fingers, on a Via1 pad on each of A's drain strips |
+| drain of B | Metal2 | a track across the lower half |
+| source | Metal1 | a bar below the fingers, joining the source strips and the dummy gates |
+| gate of A | Metal1 | a bar above the fingers, on B's drain net |
+| gate of B | Metal1 | a bar below the source bar, on A's drain net |
+
+B's drain track runs out to the right and up to A's gate bar, and A's drain track out to the left
+and down to B's gate bar. The body is left to the well around the pair.
+
+| parameter | limit | from |
+|---|---|---|
+| fingers of each device | even, at least 2 | each drain strip is shared by two fingers of one device |
+| finger width | at least 0.79 um | two Via1 pads and the Metal2 space between the drain tracks |
+| the whole diffusion | the device limits above, for 2n + 2 fingers | the PCell |
+
+`obelo.pair.find_pairs` picks the pairs out of a netlist's devices: equal kind, w, l and ng, one
+source, one body, and each gate on the other's drain.
+
+## N-well
+
+`obelo.wells.n_well` places PMOS devices and pairs with the same body net in a row inside one
+n-well. A contacted n+ tie ring 0.30 um wide runs 0.30 um outside the devices, the NWell encloses
+it by 0.24 um (NW.e), and a contacted p+ guard ring 0.30 um wide runs 0.30 um outside the NWell
+(NW.f). The tie ring is the terminal `body` and the guard ring the terminal `guard`.
+`obelo.wells.isolated_well` takes pairs as well as devices.
+
+### xpair_test
+
+An NMOS pair of w = 30 um and a PMOS pair of w = 60 um, each device with ng = 12 and l = 0.13 um,
+the NMOS in an isolated well and the PMOS in an n-well. The two guard rings are joined on Metal1.
+The extracted netlist (`signoff extract`, tests/fixtures/drains) gives these drain figures, summed
+over each drain net, against the hand calculation of six inner strips of 0.38 um (Cnt.a plus
+twice Cnt.f) by the finger width.
+
+| pair | finger width | drain area, each drain | drain perimeter, each drain | hand calculation |
+|---|---|---|---|---|
+| NMOS MN1/MN2 | 2.5 um | 5.7 um2 | 34.56 um | 6 x 0.38 x 2.5 = 5.7 um2, 6 x 2 x (0.38 + 2.5) = 34.56 um |
+| PMOS MP1/MP2 | 5 um | 11.4 um2 | 64.56 um | 6 x 0.38 x 5 = 11.4 um2, 6 x 2 x (0.38 + 5) = 64.56 um |
+
+Magic splits each shared drain strip evenly between its two fingers and counts the gate edges in
+the perimeter.
+
+## Drain check
+
+`python3 -m obelo.checks.drains SCHEMATIC EXTRACTED --cell CELL` runs in `make` on the cells with
+pairs, after `signoff extract` has written their extracted netlists. It finds the pairs in the
+schematic, computes each drain net's area and perimeter from the finger geometry, and fails when
+the extracted figure on that net is more than 1 % off, or when the two drains of a pair differ by
+more than 1 %. A missing or garbled netlist, a device without its diffusion figures and a
+schematic without a pair fail with exit 2.
 
 ## Guard-ring check
 
