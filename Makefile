@@ -1,9 +1,9 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-CELLS := isowell_test xpair_test
+CELLS := isowell_test xpair_test caparray_test pump_stage
 # cells whose cross-coupled pairs the drain check holds to their finger geometry
-PAIR_CELLS := xpair_test
+PAIR_CELLS := xpair_test pump_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard obelo/*.py)

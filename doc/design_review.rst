@@ -37,7 +37,9 @@ later part of the plan is named as not built yet.
      - All pump capacitors share one common-centroid array with a narrow MIM strip as the dummy
        ring, switches and wells go under the array where the rules allow, and the footprint per pF
        is measured on ``caparray_test`` before the capacitance is chosen.
-     - The footprint of ``caparray_test`` and the core_area row (both not built yet).
+     - The footprint of ``caparray_test``, 1,058 um2 per pF with its ring and buses, and the
+       six-capacitor arrays drawn by characterise/floorplan/array_sizes.py (doc/floorplan.md).
+       The core_area row waits for ``pump_fbb`` (not built yet).
    * - 3
      - The slow corner first took the strong MIM corner (wcs, 1.1 times nominal). At ss and
        -40 C start-up took 37.8 us with 4.4 pF and 42.5 us with 3.6 pF, so wcs hid 12 % of the
@@ -92,7 +94,8 @@ later part of the plan is named as not built yet.
        the schematic against 16 units in the layout fails on perimeter.
      - Blocks LVS.
      - The schematic shows each capacitor as the layout's unit with m equal to the unit count.
-     - LVS of ``caparray_test`` and of both pumps (not built yet).
+     - LVS of ``caparray_test`` and ``pump_stage`` in every sign-off run, where each capacitor
+       is one cap_cmim of 18.2 um by 18.2 um with m = 8. LVS of both pumps is not built yet.
    * - 10
      - Under the paper's body map VOUT = (V3 - V1) + V1, where the two terms are the forward bias
        of the stage-3 and stage-1 PMOS wells, so VOUT of 0.9 V needs one of them at 0.45 V or

@@ -60,6 +60,8 @@ class Drawing:
         return self.layout.layer(*self.kit.layer(name))
 
     def box(self, name, box):
+        if any(value % GRID for value in (box.left, box.bottom, box.right, box.top)):
+            raise ValueError(f"the {name} box {box} is off the {GRID} nm grid")
         self.cell.shapes(self.index(name)).insert(box)
         return box
 
@@ -109,6 +111,17 @@ class Drawing:
             enclosure = max(nm(kit.rule(below)), nm(kit.rule(above)))
             count += self.cuts(cut, box, nm(kit.rule(size)), nm(kit.rule(space)), enclosure)
         return count
+
+    def path(self, name, points, width):
+        """A Manhattan wire through points, each segment's ends grown by half the width."""
+        half = width // 2
+        boxes = []
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 != x2 and y1 != y2:
+                raise ValueError(f"the {name} segment from {(x1, y1)} to {(x2, y2)} is not straight")
+            boxes.append(self.box(name, db.Box(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + width - half,
+                                               max(y1, y2) + width - half)))
+        return boxes
 
     def ring(self, name, outer, width):
         """A closed ring inside the box outer."""

@@ -92,3 +92,14 @@ def test_schematic_without_pairs_fails(capsys):
     status, out = run(capsys, schematic=CASES / "no_pairs.spice")
     assert status == 2
     assert "no cross-coupled pair" in out.err
+
+
+def test_net_names_match_in_any_case(tmp_path, capsys):
+    text = EXTRACTED.read_text()
+    for net in ("UN", "DN", "UP", "DP"):
+        text = text.replace(f" {net} ", f" {net.lower()} ")
+    path = tmp_path / "extracted.spice"
+    path.write_text(text)
+    status, out = run(capsys, extracted=path)
+    assert status == 0
+    assert "UN drain 5.7 um2" in out.out

@@ -33,7 +33,8 @@ def expected(kit, schematic):
 
 
 def measured(extracted):
-    """Diffusion area (um2) and perimeter (um) on each net of an extracted netlist, drains and sources alike."""
+    """Diffusion area (um2) and perimeter (um) on each net of an extracted netlist, drains and sources alike.
+    Nets are keyed in lower case, because SPICE names are not case sensitive and Magic writes some in lower case."""
     nets = defaultdict(lambda: [0.0, 0.0])
     for instance in extracted.instances:
         if not instance.is_mos:
@@ -41,7 +42,7 @@ def measured(extracted):
         for side, area_key, perimeter_key in (("d", "ad", "pd"), ("s", "as", "ps")):
             if area_key not in instance.params or perimeter_key not in instance.params:
                 raise CheckError(f"{instance.name} (line {instance.line}) has no {area_key} or {perimeter_key}")
-            net = instance.terminals[side]
+            net = instance.terminals[side].lower()
             nets[net][0] += instance.params[area_key] * 1e12
             nets[net][1] += instance.params[perimeter_key] * 1e6
     return {net: tuple(values) for net, values in nets.items()}
@@ -51,14 +52,14 @@ def compare(pairs, hand, found):
     """Findings for every drain net off the hand calculation and every pair whose two drains differ."""
     findings = []
     for net, (area, perimeter) in hand.items():
-        got_area, got_perimeter = found.get(net, (0.0, 0.0))
+        got_area, got_perimeter = found.get(net.lower(), (0.0, 0.0))
         if abs(got_area - area) > TOLERANCE * area or abs(got_perimeter - perimeter) > TOLERANCE * perimeter:
             findings.append(f"{net}: drain {got_area:.4g} um2 and {got_perimeter:.4g} um, the pairs' fingers give "
                             f"{area:.4g} um2 and {perimeter:.4g} um")
     for spec in pairs:
         a, b = spec.drains
-        area_a, perimeter_a = found.get(a, (0.0, 0.0))
-        area_b, perimeter_b = found.get(b, (0.0, 0.0))
+        area_a, perimeter_a = found.get(a.lower(), (0.0, 0.0))
+        area_b, perimeter_b = found.get(b.lower(), (0.0, 0.0))
         if abs(area_a - area_b) > TOLERANCE * max(area_a, area_b) or \
                 abs(perimeter_a - perimeter_b) > TOLERANCE * max(perimeter_a, perimeter_b):
             findings.append(f"{spec.names[0]}/{spec.names[1]}: drain {a} has {area_a:.4g} um2 and {perimeter_a:.4g} um,"
@@ -90,7 +91,7 @@ def main(argv=None):
         return 2
 
     for net in sorted(hand):
-        area, perimeter = found.get(net, (0.0, 0.0))
+        area, perimeter = found.get(net.lower(), (0.0, 0.0))
         print(f"{options.cell}: {net} drain {area:.4g} um2 {perimeter:.4g} um, "
               f"hand {hand[net][0]:.4g} um2 {hand[net][1]:.4g} um")
     for finding in findings:

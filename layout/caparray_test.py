@@ -1,0 +1,77 @@
+"""Layout of caparray_test: the cap_cmim instances of its netlist in one common-centroid array."""
+
+import argparse
+import sys
+
+import klayout.db as db
+
+from obelo import KitError, load_kit
+from obelo.array import capacitor_array, from_netlist
+from obelo.netlist import NetlistError, read_netlist
+from obelo.place import label_ports
+from obelo.shapes import Drawing, Terminal
+
+CELL = "caparray_test"
+MODEL = "cap_cmim"
+# The schematic's ports DUMMY and GND reach no capacitor: DUMMY is the array's ring and GND a substrate tap.
+DUMMY = "DUMMY"
+SUBSTRATE = "GND"
+TAP_WIDTH = 300
+TAP_LENGTH = 3000
+TAP_GAP = 2000
+IMPLANT_ENCLOSURE = 80
+
+
+def array_spec(netlist_path, subcircuit):
+    """The array of every cap_cmim in the subcircuit, each instance one capacitor of m units."""
+    for instance in subcircuit.instances:
+        if instance.model != MODEL:
+            raise NetlistError(f"{instance.name} (line {instance.line}) is a {instance.model}, and {CELL} "
+                               f"draws {MODEL} only", netlist_path)
+    return from_netlist(subcircuit.instances, DUMMY, netlist_path)
+
+
+def substrate_tap(kit, cell, box):
+    """A contacted p+ strip on the substrate, as the Metal1 that the substrate net names."""
+    draw = Drawing(kit, cell)
+    draw.box("Activ", box)
+    draw.contacts(box)
+    draw.box("pSD", box.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+    return draw.box("Metal1", box)
+
+
+def build(netlist_path, gds_path):
+    kit = load_kit()
+    schematic = read_netlist(netlist_path).subcircuit(CELL)
+    spec = array_spec(netlist_path, schematic)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CELL)
+
+    array = capacitor_array(kit, layout, spec, name="caparray")
+    top.insert(db.CellInstArray(array.cell.cell_index(), db.Trans()))
+    terminals = array.placed(db.Trans())
+
+    # substrate tap beside the array's lower left corner
+    box = array.cell.bbox()
+    left = box.left - TAP_GAP - TAP_WIDTH
+    tap = substrate_tap(kit, top, db.Box(left, box.bottom, left + TAP_WIDTH, box.bottom + TAP_LENGTH))
+    terminals.append(Terminal(SUBSTRATE, "Metal1", tap))
+
+    label_ports(kit, top, schematic.ports, terminals)
+    layout.write(gds_path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("netlist")
+    parser.add_argument("gds")
+    arguments = parser.parse_args(argv)
+    try:
+        build(arguments.netlist, arguments.gds)
+    except (KitError, NetlistError) as error:
+        sys.exit(f"{CELL}: {error}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

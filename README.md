@@ -29,7 +29,7 @@ On a fresh machine, from the project's root:
 
     python3 -m pip install ".[test]"
     mkdir -p ~/.xschem
-    make          # builds every netlist and layout from source, runs the guard-ring check and signoff run signoff/pump.toml
+    make          # builds every netlist and layout from source, runs the guard-ring and drain checks and signoff run signoff/pump.toml
     make test     # runs the tests
 
 `make` writes netlists to build/netlist, layouts to build/gds and the sign-off's reports to
@@ -40,7 +40,7 @@ build/signoff/pump. CI runs `.ci/run`, which installs what it uses, runs both an
 
 | folder | holds |
 |---|---|
-| obelo/ | the library: kit access, device, isolated well, netlist reader, checks |
+| obelo/ | the library: kit access, device, cross-coupled pair, wells, capacitor array, netlist reader, checks |
 | design/ | xschem schematics of the cells |
 | layout/ | one layout script per cell, which reads the cell's netlist |
 | signoff/ | `pump.toml`, the specification `pump.limits.toml` and the pending list |

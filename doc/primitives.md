@@ -137,6 +137,59 @@ the extracted figure on that net is more than 1 % off, or when the two drains of
 more than 1 %. A missing or garbled netlist, a device without its diffusion figures and a
 schematic without a pair fail with exit 2.
 
+## Capacitor array
+
+`obelo.array.capacitor_array` draws MIM capacitors as equal units of the kit's cmim PCell in one
+grid, inside a dummy ring. `obelo.array.from_netlist` takes the cap_cmim instances of a netlist,
+each one capacitor of m units, and refuses units of different sizes.
+
+Units are assigned in pairs that mirror each other through the grid's centre, so every
+capacitor's centroid is the centre. The pairs are taken nearest the centre first, and each goes to
+the capacitor with the fewest units beside it, then to the one furthest behind its share. Two
+capacitors of equal count come out as a checkerboard. A capacitor with an odd count takes the
+centre cell, which only an odd grid has, and only one capacitor can. Cells left over become dummy
+units on the dummy net. Without a given shape, the squarest grid that routes is taken, with its
+sides at most 4 to 1.
+
+| parameter | limit | from |
+|---|---|---|
+| unit w and l | at least 1.14 um, on the 5 nm grid | MIM.a |
+| unit area | 1.3 um2 to 5,625 um2 | MIM.f, MIM.g |
+| ring width | at least 1.14 um, each strip under 5,625 um2 | MIM.a, MIM.g |
+| nets | a top and a bottom net for each capacitor, none shared, none the dummy net | our own |
+
+For 18.2 um units the pitch is 20.0 um across columns and 20.45 um across rows. Across columns
+the MIM-to-MIM gap of 1.8 um is twice MIM.c plus the 0.6 um space of wide Metal5. Across rows each
+unit's Metal5 reaches 1.05 um below its MIM, because Via4 must keep 0.81 um from MIM. That rule,
+MIM.i, is in the kit's Magic rules and not in its KLayout decks, so the array holds it by
+construction and tests/test_array.py measures it.
+
+| plate | route | terminal |
+|---|---|---|
+| bottom (Metal5) | Via4 below each unit to a Metal4 track under its column, one track for each capacitor in that column, down to a Metal3 bus under the ring's bottom strip | the Metal3 bus, along the foot of the array |
+| top (TopMetal1) | TopVia2 to a TopMetal2 track along its row, one track for each capacitor in that row, out to a TopMetal1 lane right of the ring | the foot of the lane |
+| dummy ring | four MIM strips 2 um wide at the units' gap, one Metal5 ring and one TopMetal1 ring, shorted by TopVia1 in the corners | the lower left corner |
+
+A row holds as many TopMetal2 tracks as fit over a unit at a 4 um pitch, which is four for an
+18.2 um unit, and a grid whose rows need more is refused with the row named. The dummy ring has
+both plates on the dummy net, and LVS drops it as a shorted device. Metal1 to Metal3 stay free
+under the array apart from the buses at its foot, for the switches and wells that sit there.
+
+### caparray_test
+
+Two capacitors of 8 units of 18.2 um by 18.2 um each, 499.8 fF a unit and 3.998 pF a capacitor
+at the typical corner by the model's area and perimeter terms, in a 4 x 4 checkerboard. The
+schematic shows each as one cap_cmim with m = 8. The footprint is in doc/floorplan.md.
+
+### pump_stage
+
+One doubler stage: the NMOS pair MN1/MN2 in an isolated well on BN with its n-ring on ISO, the
+PMOS pair MP1/MP2 in an n-well on BP, and the pump capacitors C1 (U to CK) and C2 (D to CKB) in
+one array, with the top plates on the pumped nodes and the Metal5 bottom plates on the clocks.
+Both wells lie under the array's lower left units. Metal3 trunks take U above the wells and D below
+them to the capacitors' TopMetal1 lanes, with Via2 down to each pair's drain tracks. The dummy
+ring is tied to the guard rings on GND. U and D are labelled on the NMOS pair's drain tracks.
+
 ## Guard-ring check
 
 `python3 -m obelo.checks.guard_ring FILE.gds ...` runs on every built layout in `make`. It flags
