@@ -1,14 +1,11 @@
 """Layout of caparray_test: the cap_cmim instances of its netlist in one common-centroid array."""
 
-import argparse
-import sys
-
 import klayout.db as db
 
-from obelo import KitError, load_kit
+from obelo import load_kit
 from obelo.array import capacitor_array, from_netlist
 from obelo.netlist import NetlistError, read_netlist
-from obelo.place import label_ports
+from obelo.place import label_ports, new_layout, script
 from obelo.shapes import Drawing, Terminal
 
 CELL = "caparray_test"
@@ -44,9 +41,7 @@ def build(netlist_path, gds_path):
     kit = load_kit()
     schematic = read_netlist(netlist_path).subcircuit(CELL)
     spec = array_spec(netlist_path, schematic)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(CELL)
+    layout, top = new_layout(CELL)
 
     array = capacitor_array(kit, layout, spec, name="caparray")
     top.insert(db.CellInstArray(array.cell.cell_index(), db.Trans()))
@@ -62,16 +57,5 @@ def build(netlist_path, gds_path):
     layout.write(gds_path)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("netlist")
-    parser.add_argument("gds")
-    arguments = parser.parse_args(argv)
-    try:
-        build(arguments.netlist, arguments.gds)
-    except (KitError, NetlistError) as error:
-        sys.exit(f"{CELL}: {error}")
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    script(CELL, build)

@@ -1,14 +1,11 @@
 """Layout of pump_stage: one doubler stage with its switches and wells under its capacitor array."""
 
-import argparse
-import sys
-
 import klayout.db as db
 
 from obelo import KitError, load_kit
 from obelo.array import MODEL, capacitor_array, from_netlist
-from obelo.netlist import NetlistError, read_netlist
-from obelo.place import join, label_ports, row, wells
+from obelo.netlist import read_netlist
+from obelo.place import join, label_ports, new_layout, row, script, wells
 from obelo.shapes import GRID, Drawing, nm
 
 CELL = "pump_stage"
@@ -25,9 +22,7 @@ TRUNK_GAP = 2000
 def build(netlist_path, gds_path):
     kit = load_kit()
     schematic = read_netlist(netlist_path).subcircuit(CELL)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(CELL)
+    layout, top = new_layout(CELL)
     draw = Drawing(kit, top)
 
     # capacitors
@@ -94,16 +89,5 @@ def _inner_first(terminals, inner):
     return [terminal for terminal in inner if terminal.layer == "Metal2"] + terminals
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("netlist")
-    parser.add_argument("gds")
-    arguments = parser.parse_args(argv)
-    try:
-        build(arguments.netlist, arguments.gds)
-    except (KitError, NetlistError) as error:
-        sys.exit(f"{CELL}: {error}")
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    script(CELL, build)

@@ -1,11 +1,45 @@
 """Steps that every cell's layout script shares."""
 
+import argparse
+import sys
+
 import klayout.db as db
 
-from .kit import KitError
+from .kit import KitError, load_kit
+from .netlist import NetlistError, read_netlist
 from .pair import find_pairs
-from .shapes import Drawing
+from .shapes import Drawing, nm
 from .wells import isolated_well, n_well
+
+
+def script(cell, build, argv=None):
+    """The command line of a layout script: NETLIST GDS. A kit or netlist error stops it with the cell's name."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("netlist")
+    parser.add_argument("gds")
+    arguments = parser.parse_args(argv)
+    try:
+        build(arguments.netlist, arguments.gds)
+    except (KitError, NetlistError) as error:
+        sys.exit(f"{cell}: {error}")
+
+
+def new_layout(cell):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(cell)
+
+
+def well_row(netlist_path, gds_path, cell, rings, guard):
+    """A cell of wells only: one well for each body net of its netlist in a row, guard rings joined."""
+    kit = load_kit()
+    schematic = read_netlist(netlist_path).subcircuit(cell)
+    layout, top = new_layout(cell)
+    placed = wells(kit, layout, schematic, rings, guard)
+    terminals = row(top, list(placed.values()), nm(kit.rule("NBL_c")))
+    join(kit, top, terminals, guard)
+    label_ports(kit, top, schematic.ports, terminals)
+    layout.write(gds_path)
 
 
 def label_ports(kit, top, ports, terminals):
