@@ -5,8 +5,8 @@ import klayout.db as db
 from obelo import KitError, load_kit
 from obelo.array import MODEL, capacitor_array, from_netlist
 from obelo.netlist import read_netlist
-from obelo.place import join, label_ports, new_layout, row, script, wells
-from obelo.shapes import GRID, Drawing, nm
+from obelo.place import join, label_ports, new_layout, script, wells
+from obelo.shapes import GRID, Drawing, nm, row
 
 CELL = "pump_stage"
 RINGS = {"BN": "ISO"}

@@ -8,7 +8,7 @@ import klayout.db as db
 from .kit import KitError, load_kit
 from .netlist import NetlistError, read_netlist
 from .pair import find_pairs
-from .shapes import Drawing, nm
+from .shapes import Drawing, nm, row
 from .wells import isolated_well, n_well
 
 
@@ -70,18 +70,6 @@ def wells(kit, layout, schematic, rings, guard, prefix=""):
         else:
             placed[body] = n_well(kit, layout, items, body, guard, name=f"{prefix}nwell_{body}")
     return placed
-
-
-def row(top, primitives, gap):
-    """Place primitives left to right, gap apart, bottoms aligned at zero. Returns their terminals."""
-    terminals, x = [], 0
-    for primitive in primitives:
-        box = primitive.cell.bbox()
-        trans = db.Trans(db.Vector(x - box.left, -box.bottom))
-        top.insert(db.CellInstArray(primitive.cell.cell_index(), trans))
-        terminals += primitive.placed(trans)
-        x += box.width() + gap
-    return terminals
 
 
 def join(kit, top, terminals, net):

@@ -50,6 +50,18 @@ class Primitive:
         return [terminal.transformed(trans) for terminal in self.terminals]
 
 
+def row(top, primitives, gap):
+    """Place primitives left to right, gap apart, bottoms aligned at zero. Returns their terminals."""
+    terminals, x = [], 0
+    for primitive in primitives:
+        box = primitive.cell.bbox()
+        trans = db.Trans(db.Vector(x - box.left, -box.bottom))
+        top.insert(db.CellInstArray(primitive.cell.cell_index(), trans))
+        terminals += primitive.placed(trans)
+        x += box.width() + gap
+    return terminals
+
+
 class Drawing:
     """Draws kit layers into one cell."""
 

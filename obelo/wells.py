@@ -5,7 +5,7 @@ import klayout.db as db
 
 from .device import DeviceSpec, ParameterError, device
 from .pair import PairSpec, pair
-from .shapes import Drawing, Primitive, Terminal, nm
+from .shapes import Drawing, Primitive, Terminal, nm, row
 
 TAP_WIDTH = 300
 GUARD_WIDTH = 300
@@ -94,16 +94,8 @@ def _check(specs, kind, body, what):
 
 def _row(kit, layout, cell, specs):
     """Devices and pairs side by side, pSD.b apart."""
-    gap = _up(nm(kit.rule("pSD_b")) + 50)
-    terminals, x = [], 0
-    for spec in specs:
-        placed = pair(kit, layout, spec) if isinstance(spec, PairSpec) else device(kit, layout, spec)
-        box = placed.cell.bbox()
-        trans = db.Trans(db.Vector(x - box.left, -box.bottom))
-        cell.insert(db.CellInstArray(placed.cell.cell_index(), trans))
-        terminals += placed.placed(trans)
-        x += box.width() + gap
-    return terminals
+    placed = [pair(kit, layout, spec) if isinstance(spec, PairSpec) else device(kit, layout, spec) for spec in specs]
+    return row(cell, placed, _up(nm(kit.rule("pSD_b")) + 50))
 
 
 def _um(text):
