@@ -4,28 +4,18 @@ import klayout.db as db
 
 from obelo import load_kit
 from obelo.array import capacitor_array, from_netlist
-from obelo.netlist import NetlistError, read_netlist
+from obelo.netlist import read_netlist
 from obelo.place import label_ports, new_layout, script
 from obelo.shapes import Drawing, Terminal
+from obelo.wells import IMPLANT_ENCLOSURE
 
 CELL = "caparray_test"
-MODEL = "cap_cmim"
 # The schematic's ports DUMMY and GND reach no capacitor: DUMMY is the array's ring and GND a substrate tap.
 DUMMY = "DUMMY"
 SUBSTRATE = "GND"
 TAP_WIDTH = 300
 TAP_LENGTH = 3000
 TAP_GAP = 2000
-IMPLANT_ENCLOSURE = 80
-
-
-def array_spec(netlist_path, subcircuit):
-    """The array of every cap_cmim in the subcircuit, each instance one capacitor of m units."""
-    for instance in subcircuit.instances:
-        if instance.model != MODEL:
-            raise NetlistError(f"{instance.name} (line {instance.line}) is a {instance.model}, and {CELL} "
-                               f"draws {MODEL} only", netlist_path)
-    return from_netlist(subcircuit.instances, DUMMY, netlist_path)
 
 
 def substrate_tap(kit, cell, box):
@@ -40,7 +30,7 @@ def substrate_tap(kit, cell, box):
 def build(netlist_path, gds_path):
     kit = load_kit()
     schematic = read_netlist(netlist_path).subcircuit(CELL)
-    spec = array_spec(netlist_path, schematic)
+    spec = from_netlist(schematic.instances, DUMMY, netlist_path)
     layout, top = new_layout(CELL)
 
     array = capacitor_array(kit, layout, spec, name="caparray")

@@ -6,7 +6,7 @@ from obelo import KitError, load_kit
 from obelo.array import MODEL, capacitor_array, from_netlist
 from obelo.netlist import read_netlist
 from obelo.place import join, label_ports, new_layout, script, wells
-from obelo.shapes import GRID, Drawing, nm, row
+from obelo.shapes import Drawing, nm, row, snap
 
 CELL = "pump_stage"
 RINGS = {"BN": "ISO"}
@@ -49,11 +49,11 @@ def build(netlist_path, gds_path):
         tracks = [terminal.box for terminal in inner if terminal.net == net and terminal.layer == "Metal2"]
         if not tracks:
             raise KitError(f"{CELL}: no switch drain reaches {net}")
-        left = min(_snap(track.center().x) for track in tracks) - TRUNK_WIDTH // 2
+        left = min(snap(track.center().x) for track in tracks) - TRUNK_WIDTH // 2
         draw.box("Metal3", db.Box(left, height, bus.right, height + TRUNK_WIDTH))
         draw.stack(db.Box(bus.left, height, bus.right, height + STACK_LENGTH), "Metal3", "TopMetal1")
         for track in tracks:
-            x = _snap(track.center().x) - TRUNK_WIDTH // 2
+            x = snap(track.center().x) - TRUNK_WIDTH // 2
             drop = db.Box(x, track.bottom, x + TRUNK_WIDTH, track.top)
             draw.stack(drop, "Metal2", "Metal3")
             draw.box("Metal3", db.Box(x, min(height, track.bottom), x + TRUNK_WIDTH, max(height + TRUNK_WIDTH, track.top)))
@@ -62,16 +62,12 @@ def build(netlist_path, gds_path):
     corner = _one(array_terminals(terminals, GUARD, "TopMetal1"), GUARD)
     draw.stack(corner, "Metal1", "Metal5")
     guard = min((terminal.box for terminal in inner if terminal.net == GUARD), key=lambda box: box.left)
-    middle = _snap(corner.center().x)
-    draw.path("Metal1", [(middle, _snap(corner.center().y)), (middle, guard.bottom), (guard.left, guard.bottom)],
+    middle = snap(corner.center().x)
+    draw.path("Metal1", [(middle, snap(corner.center().y)), (middle, guard.bottom), (guard.left, guard.bottom)],
               guard.height())
 
     label_ports(kit, top, list(schematic.ports) + list(PUMPED), _inner_first(terminals, inner))
     layout.write(gds_path)
-
-
-def _snap(value):
-    return GRID * (value // GRID)
 
 
 def array_terminals(terminals, net, layer):

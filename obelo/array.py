@@ -5,10 +5,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .device import ParameterError
+from .device import ParameterError, on_grid
 from .kit import KitError
 from .netlist import NetlistError
-from .shapes import GRID, Drawing, Primitive, Terminal, nm
+from .shapes import GRID, Drawing, Primitive, Terminal, nm, snap, snap_up
 
 # The kit's cmim PCell spaces its Vmim cuts so, wider than TV1.b.
 VMIM_SPACE = 840
@@ -189,7 +189,7 @@ def check(kit, spec):
     for what, value in (("w", spec.w), ("l", spec.l)):
         if value < mim_a - 1e-9:
             raise ParameterError(f"unit {what} = {value:.6g} um is under the kit's minimum of {mim_a} um (MIM.a)")
-        _on_grid(f"unit {what}", value)
+        on_grid(f"unit {what}", value, GRID)
     area = spec.w * spec.l
     if area < mim_f - 1e-9:
         raise ParameterError(f"unit area = {area:.6g} um2 is under the kit's minimum of {mim_f} um2 (MIM.f)")
@@ -197,7 +197,7 @@ def check(kit, spec):
         raise ParameterError(f"unit area = {area:.6g} um2 is over the kit's maximum of {mim_g} um2 (MIM.g)")
     if spec.ring < mim_a - 1e-9:
         raise ParameterError(f"ring width = {spec.ring:.6g} um is under the kit's minimum of {mim_a} um (MIM.a)")
-    _on_grid("ring width", spec.ring)
+    on_grid("ring width", spec.ring, GRID)
 
     seen = {}
     for name in names:
@@ -237,12 +237,6 @@ def check(kit, spec):
     if strip > mim_g + 1e-9:
         raise ParameterError(f"a dummy ring strip of {strip:.6g} um2 is over the kit's maximum of {mim_g} um2 (MIM.g)")
     return plan
-
-
-def _on_grid(what, value_um):
-    scaled = value_um * 1000 / GRID
-    if abs(scaled - round(scaled)) > 1e-6:
-        raise ParameterError(f"{what} = {value_um:.6g} um is no multiple of {GRID} nm")
 
 
 def _given_shape(spec):
@@ -287,8 +281,8 @@ def _unit_top(kit, w, l):
     mim = db.Region(unit.begin_shapes_rec(scratch.layer(*kit.layer("MIM")))).bbox()
     if mim != db.Box(0, 0, w, l) or top.empty():
         raise KitError(f"the cmim PCell drew its MIM at {mim}, not at (0, 0; {w}, {l}), or no TopMetal1")
-    half = _up(_landing(kit), 2 * GRID) // 2
-    centre_x, centre_y = _on_grid_floor(w // 2), _on_grid_floor(l // 2)
+    half = snap_up(_landing(kit), 2 * GRID) // 2
+    centre_x, centre_y = snap(w // 2), snap(l // 2)
     return top + db.Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half)
 
 
@@ -318,21 +312,13 @@ def _gaps(kit, w, l, unit_top, ring, ring_top):
         gap = max(nm(kit.rule("Mim_b")), enclosure + below + metal5, pitch - size,
                   2 * over + nm(kit.rule("TM1_b")), over + ring_over + nm(kit.rule("TM1_b")),
                   max(over, ring_over) + nm(kit.rule("Mim_e")))
-        gaps.append(_up(gap, 2 * GRID))
+        gaps.append(snap_up(gap, 2 * GRID))
     return gaps
 
 
 def _via4_reach(kit):
     """How far a unit's Metal5 reaches below its MIM to hold a Via4 at MIM.i."""
     return MIM_TO_VIA4 + nm(kit.rule("Vn_a")) + nm(kit.rule("Vn_c1"))
-
-
-def _up(value, step=GRID):
-    return step * -(-value // step)
-
-
-def _on_grid_floor(value):
-    return GRID * (value // GRID)
 
 
 def _nets_in(cells, names):
@@ -366,14 +352,14 @@ def _route(kit, plan):
     band = w + 2 * enclosure5
     columns = [[line[column] for line in plan.grid] for column in range(plan.columns)]
     needed = max(len(_nets_in(cells, plan.names)) for cells in columns)
-    plan.track_width = min(TRACK_WIDTH, _on_grid_floor(band // needed - space4))
+    plan.track_width = min(TRACK_WIDTH, snap(band // needed - space4))
     if plan.track_width < max(least, nm(kit.rule("Mn_a"))):
         column_limit = band // (max(least, nm(kit.rule("Mn_a"))) + space4)
         return (f"a column of a {plan.rows} x {plan.columns} grid holds {needed} nets, and a unit of "
                 f"w = {spec.w:.6g} um has room for {_tracks(column_limit, 'Metal4')}")
     for cells in columns:
         nets = _nets_in(cells, plan.names)
-        plan.column_slots.append({net: _on_grid_floor(-enclosure5 + band * (2 * index + 1) // (2 * len(nets))
+        plan.column_slots.append({net: snap(-enclosure5 + band * (2 * index + 1) // (2 * len(nets))
                                                       - plan.track_width // 2)
                                   for index, net in enumerate(nets)})
     return None
@@ -382,10 +368,10 @@ def _route(kit, plan):
 def _slots(low, high, count, pitch):
     """Centres of count tracks spread between low and high, at least pitch apart."""
     if count == 1:
-        return [_on_grid_floor((low + high) // 2)]
+        return [snap((low + high) // 2)]
     step = max(pitch, min((high - low) // (count - 1), (high - low + pitch) // count))
-    step = _on_grid_floor(step)
-    start = low + _on_grid_floor((high - low - (count - 1) * step) // 2)
+    step = snap(step)
+    start = low + snap((high - low - (count - 1) * step) // 2)
     return [start + index * step for index in range(count)]
 
 

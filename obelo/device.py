@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .kit import KitError
-from .shapes import GRID, Drawing, Primitive, Terminal, nm
+from .shapes import GRID, Drawing, Primitive, Terminal, merged_boxes, nm
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 KINDS = {model: kind for kind, model in MODELS.items()}
@@ -68,7 +68,7 @@ def check(kit, spec):
         raise ParameterError(f"l = {spec.l:.6g} um is under the kit's minimum of {limits['min_l']} um ({spec.kind}_minL)")
     if spec.l > limits["max_l"] + 1e-9:
         raise ParameterError(f"l = {spec.l:.6g} um is over the kit's maximum of {limits['max_l']} um ({spec.kind}_maxL)")
-    _on_grid("l", spec.l, GRID)
+    on_grid("l", spec.l, GRID)
 
     finger = spec.finger_width
     if finger < limits["min_w"] - 1e-9:
@@ -77,22 +77,22 @@ def check(kit, spec):
     if finger > limits["max_w"] + 1e-9:
         raise ParameterError(f"finger width w/fingers = {finger:.6g} um is over the kit's maximum of "
                              f"{limits['max_w']} um ({spec.kind}_maxW)")
-    _on_grid("finger width w/fingers", finger, GRID)
+    on_grid("finger width w/fingers", finger, GRID)
     if finger < 0.3 - 1e-9:
         # The PCell leaves such a finger without contacts unless it is a multiple of 10 nm.
-        _on_grid("finger width w/fingers under 0.3 um", finger, 10)
+        on_grid("finger width w/fingers under 0.3 um", finger, 10)
     if finger < MIN_STRAPPED_FINGER - 1e-9:
         raise ParameterError(f"finger width w/fingers = {finger:.6g} um is under {MIN_STRAPPED_FINGER} um, "
                              "the least that holds the drain strap's Via1 pad")
 
 
-def _on_grid(what, value_um, step_nm):
+def on_grid(what, value_um, step_nm):
     scaled = value_um * 1000 / step_nm
     if abs(scaled - round(scaled)) > 1e-6:
         raise ParameterError(f"{what} = {value_um:.6g} um is no multiple of {step_nm} nm")
 
 
-def _pcell(kit, layout, spec):
+def pcell(kit, layout, spec):
     params = {"w": f"{spec.w:.6g}u", "l": f"{spec.l:.6g}u", "ng": str(spec.fingers)}
     cell = layout.create_cell(spec.kind, kit.library.name(), params)
     if cell is None:
@@ -100,26 +100,21 @@ def _pcell(kit, layout, spec):
     return cell
 
 
-def _shapes(kit, cell, name):
-    region = db.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.layer(name))))
-    return sorted((box.bbox() for box in region.merged().each()), key=lambda box: (box.left, box.bottom))
-
-
 def device(kit, layout, spec, taps=True):
     """Draw one transistor. Its terminals are the gate bar (Metal1), the source bar (Metal1),
     the drain bar (Metal2) and, with taps, the two end taps (Metal1)."""
     check(kit, spec)
     cell = layout.create_cell(f"{spec.kind}_{spec.name}")
-    core = _pcell(kit, layout, spec)
+    core = pcell(kit, layout, spec)
     cell.insert(db.CellInstArray(core.cell_index(), db.Trans()))
     draw = Drawing(kit, cell)
 
-    active = _shapes(kit, core, "Activ")
+    active = merged_boxes(kit, core, "Activ")
     if len(active) != 1:
         raise KitError(f"the {spec.kind} PCell drew {len(active)} diffusions, not one")
     active = active[0]
-    gates = _shapes(kit, core, "GatPoly")
-    strips = _shapes(kit, core, "Metal1")
+    gates = merged_boxes(kit, core, "GatPoly")
+    strips = merged_boxes(kit, core, "Metal1")
     if len(gates) != spec.fingers or len(strips) != spec.fingers + 1:
         raise KitError(f"the {spec.kind} PCell drew {len(gates)} gates and {len(strips)} strips for {spec.fingers} fingers")
     space_m1 = nm(kit.rule("M1_b"))

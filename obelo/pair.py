@@ -4,9 +4,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .device import MODELS, DeviceSpec, ParameterError, check as check_device
+from .device import MODELS, DeviceSpec, ParameterError, check as check_device, pcell
 from .kit import KitError
-from .shapes import GRID, Drawing, Primitive, Terminal, nm
+from .shapes import Drawing, Primitive, Terminal, merged_boxes, nm, snap_up
 
 PATTERNS = ("ABBA", "ABAB")
 # The poly bar of device A sits this far above the ends of the other gates, at least Gat.b.
@@ -40,11 +40,6 @@ class PairSpec:
     def total_fingers(self):
         return 2 * self.fingers + 2
 
-    def devices(self):
-        a, b = self.drains
-        return [DeviceSpec(self.kind, self.w, self.l, self.fingers, self.names[0], a, b, self.source, self.body),
-                DeviceSpec(self.kind, self.w, self.l, self.fingers, self.names[1], b, a, self.source, self.body)]
-
     def order(self):
         """The owner of each two-finger unit from left to right."""
         return [self.pattern[index % len(self.pattern)] for index in range(self.fingers)]
@@ -69,8 +64,7 @@ def check(kit, spec):
     if spec.body in spec.drains:
         raise ParameterError(f"the body {spec.body} is one of the drains {spec.drains}")
     finger = spec.finger_width
-    whole = DeviceSpec(spec.kind, finger * spec.total_fingers, spec.l, spec.total_fingers, spec.name)
-    check_device(kit, whole)
+    check_device(kit, whole(spec))
     if finger < min_finger(kit) - 1e-9:
         raise ParameterError(f"finger width w/fingers = {finger:.6g} um is under {min_finger(kit):.6g} um, "
                              "the least that holds both drain tracks")
@@ -85,28 +79,25 @@ def drain_diffusion(kit, spec):
     return strips * strip * finger, strips * 2 * (strip + finger)
 
 
-def _shapes(kit, cell, name):
-    region = db.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.layer(name))))
-    return sorted((box.bbox() for box in region.merged().each()), key=lambda box: (box.left, box.bottom))
+def whole(spec):
+    """The PCell device that holds both transistors and the dummies."""
+    count = spec.total_fingers
+    return DeviceSpec(spec.kind, spec.finger_width * count, spec.l, count, spec.name)
 
 
 def pair(kit, layout, spec, name=None):
     """Draw the pair. Its terminals are both drain tracks (Metal2), the source bar (Metal1) and both gate bars
     (Metal1, on the other device's drain net). The body is left to the well around it."""
     check(kit, spec)
-    finger = spec.finger_width
     count = spec.total_fingers
     cell = layout.create_cell(name or f"pair_{spec.name}")
-    core = layout.create_cell(spec.kind, kit.library.name(),
-                              {"w": f"{finger * count:.6g}u", "l": f"{spec.l:.6g}u", "ng": str(count)})
-    if core is None:
-        raise KitError(f"the kit's library gave no {spec.kind} PCell")
+    core = pcell(kit, layout, whole(spec))
     cell.insert(db.CellInstArray(core.cell_index(), db.Trans()))
     draw = Drawing(kit, cell)
 
-    active = _shapes(kit, core, "Activ")
-    gates = _shapes(kit, core, "GatPoly")
-    strips = _shapes(kit, core, "Metal1")
+    active = merged_boxes(kit, core, "Activ")
+    gates = merged_boxes(kit, core, "GatPoly")
+    strips = merged_boxes(kit, core, "Metal1")
     if len(active) != 1 or len(gates) != count or len(strips) != count + 1:
         raise KitError(f"the {spec.kind} PCell drew {len(active)} diffusions, {len(gates)} gates and {len(strips)} "
                        f"strips for {count} fingers")
@@ -158,7 +149,7 @@ def pair(kit, layout, spec, name=None):
     via = nm(kit.rule("V1_a"))
     via_pad = via + 2 * nm(kit.rule("V1_c1"))
     middle = (active.bottom + active.top) // 2
-    offset = _grid_up((via_pad + nm(kit.rule("Mn_b"))) / 2)
+    offset = snap_up((via_pad + nm(kit.rule("Mn_b"))) / 2)
     levels = {"A": middle + offset, "B": middle - offset}
     tracks = {}
     for owner in "AB":
@@ -189,10 +180,6 @@ def pair(kit, layout, spec, name=None):
                  Terminal(spec.source, "Metal1", source_bar),
                  Terminal(b, "Metal1", bar_a), Terminal(a, "Metal1", bar_b)]
     return Primitive(cell, terminals)
-
-
-def _grid_up(value):
-    return int(GRID * -(-value // GRID))
 
 
 def _gate_bar(draw, gates, centre, owners, owner, contact_bottom, cont, pad, poly_over_cont, endcap, up):

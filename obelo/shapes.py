@@ -1,6 +1,5 @@
 """Terminals, primitives and the drawing steps that every primitive shares. Coordinates are in nm."""
 
-import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -17,6 +16,22 @@ VIAS = {
     "Metal5": ("TopVia1", "TV1_a", "TV1_b", "TV1_c", "TV1_d"),
     "TopMetal1": ("TopVia2", "TV2_a", "TV2_b", "TV2_c", "TV2_d"),
 }
+
+
+def snap(value, step=GRID):
+    """The largest multiple of step at or below value."""
+    return int(step * (value // step))
+
+
+def snap_up(value, step=GRID):
+    """The least multiple of step at or above value."""
+    return int(step * -(-value // step))
+
+
+def merged_boxes(kit, cell, name):
+    """The bounding boxes of a layer's merged shapes under a cell, left to right."""
+    region = db.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.layer(name))))
+    return sorted((box.bbox() for box in region.merged().each()), key=lambda box: (box.left, box.bottom))
 
 
 def nm(um):
@@ -91,8 +106,8 @@ class Drawing:
         if columns < 1 or rows < 1:
             raise ValueError(f"no {name} cut of {size} nm fits in {box} with {enclosure} nm enclosure")
         width, height = columns * (size + space) - space, rows * (size + space) - space
-        left = inner.left + _on_grid((inner.width() - width) // 2)
-        bottom = inner.bottom + _on_grid((inner.height() - height) // 2)
+        left = inner.left + snap((inner.width() - width) // 2)
+        bottom = inner.bottom + snap((inner.height() - height) // 2)
         shapes = self.cell.shapes(self.index(name))
         for column in range(columns):
             for row in range(rows):
@@ -152,10 +167,6 @@ class Drawing:
         for box in _ring_sides(line, size, space):
             count += self.cuts("Cont", box, size, space)
         return count
-
-
-def _on_grid(value):
-    return GRID * math.floor(value / GRID)
 
 
 def _ring_sides(line, size, space):

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from .device import DeviceSpec, ParameterError, device
 from .pair import PairSpec, pair
-from .shapes import Drawing, Primitive, Terminal, nm, row
+from .shapes import Drawing, Primitive, Terminal, nm, row, snap_up
 
 TAP_WIDTH = 300
 GUARD_WIDTH = 300
@@ -25,9 +25,10 @@ def isolated_well(kit, layout, specs, body, ring, guard, name="isowell"):
     if len({body, ring, guard}) != 3:
         raise ParameterError(f"body, ring and guard must be three nets, not {body}, {ring}, {guard}")
 
-    tap_gap = _up(nm(kit.rule("pSD_b")) + IMPLANT_ENCLOSURE + 50)
+    tap_gap = snap_up(nm(kit.rule("pSD_b")) + IMPLANT_ENCLOSURE + 50, 50)
     # nmosi.b asks 1.24 um of nBuLay around the body tap, and the nBuLay ends 0.65 um past the NWell's inner edge.
-    tap_to_ring = _up(max(_um(kit.params["nmosi_c"]), _um(kit.params["nmosi_b"]) - (RING_WIDTH - BURIED_INSET)))
+    tap_to_ring = snap_up(max(_um(kit.params["nmosi_c"]), _um(kit.params["nmosi_b"]) - (RING_WIDTH - BURIED_INSET)),
+                          50)
 
     cell = layout.create_cell(name)
     draw = Drawing(kit, cell)
@@ -95,15 +96,11 @@ def _check(specs, kind, body, what):
 def _row(kit, layout, cell, specs):
     """Devices and pairs side by side, pSD.b apart."""
     placed = [pair(kit, layout, spec) if isinstance(spec, PairSpec) else device(kit, layout, spec) for spec in specs]
-    return row(cell, placed, _up(nm(kit.rule("pSD_b")) + 50))
+    return row(cell, placed, snap_up(nm(kit.rule("pSD_b")) + 50, 50))
 
 
 def _um(text):
     return nm(float(str(text).rstrip("u")))
-
-
-def _up(value, step=50):
-    return step * -(-value // step)
 
 
 def _tap_ring(kit, draw, outer, width, p_type, implant_enclosure=0):
