@@ -1,9 +1,11 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-CELLS := isowell_test xpair_test caparray_test pump_stage
+CELLS := isowell_test xpair_test caparray_test pump_stage pump_fbb pump_twin
 # cells whose cross-coupled pairs the drain check holds to their finger geometry
-PAIR_CELLS := xpair_test pump_stage
+PAIR_CELLS := xpair_test pump_stage pump_fbb pump_twin
+# cells whose switches the body-map check holds to design/body_map.txt
+PUMP_CELLS := pump_fbb pump_twin
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard obelo/*.py)
@@ -25,6 +27,7 @@ build/gds/%.gds: layout/%.py build/netlist/%.spice $(LIBRARY)
 
 checks: $(LAYOUTS) $(NETLISTS)
 	$(PYTHON) -m obelo.checks.guard_ring $(LAYOUTS)
+	$(PYTHON) -m obelo.checks.body_map $(PUMP_CELLS:%=build/netlist/%.spice)
 	signoff extract signoff/pump.toml $(PAIR_CELLS)
 	for cell in $(PAIR_CELLS); do \
 		$(PYTHON) -m obelo.checks.drains build/netlist/$$cell.spice build/extracted/$$cell.spice --cell $$cell || exit 1; \

@@ -61,16 +61,16 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1140 -200 0 0 {name=C1
 model=cap_cmim
-w=18.2e-6
-l=18.2e-6
-m=8
+w=25.8e-6
+l=25.8e-6
+m=4
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1300 -200 0 0 {name=C2
 model=cap_cmim
-w=18.2e-6
-l=18.2e-6
-m=8
+w=25.8e-6
+l=25.8e-6
+m=4
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -280 0 0 {name=l1 sig_type=std_logic lab=U}

@@ -59,8 +59,8 @@ def build(netlist_path, gds_path):
             draw.box("Metal3", db.Box(x, min(height, track.bottom), x + TRUNK_WIDTH, max(height + TRUNK_WIDTH, track.top)))
 
     # dummy ring to the guard rings
-    corner = _one(array_terminals(terminals, GUARD, "TopMetal1"), GUARD)
-    draw.stack(corner, "Metal1", "Metal5")
+    corner = _one(array_terminals(terminals, GUARD, "Metal2"), GUARD)
+    draw.stack(corner, "Metal1", "Metal2")
     guard = min((terminal.box for terminal in inner if terminal.net == GUARD), key=lambda box: box.left)
     middle = snap(corner.center().x)
     draw.path("Metal1", [(middle, snap(corner.center().y)), (middle, guard.bottom), (guard.left, guard.bottom)],

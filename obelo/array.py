@@ -71,7 +71,10 @@ def from_netlist(instances, dummy, path=None):
 
 
 def common_centroid(counts, rows, columns):
-    """A rows x columns grid of capacitor names with every centroid at the centre. None marks a dummy unit."""
+    """A rows x columns grid of capacitor names with every centroid at the centre. None marks a dummy unit.
+    Capacitors with odd unit counts pair up in name order, and each pair shares one mirrored pair of cells, so
+    that the two sit off the centre by equal and opposite steps. Where their number is odd, the first takes the
+    centre cell."""
     names = list(counts)
     for name in names:
         _whole(f"capacitor {name}'s unit count", counts[name])
@@ -83,16 +86,12 @@ def common_centroid(counts, rows, columns):
     if units > cells:
         raise ParameterError(f"{units} units do not fit in {rows} x {columns} = {cells} cells")
     odd = sorted(name for name in names if counts[name] % 2)
-    if len(odd) > 1:
-        raise ParameterError(f"capacitors {', '.join(odd)} have odd unit counts, "
-                             "and only one can take the centre cell")
-    if odd and cells % 2 == 0:
-        raise ParameterError(f"capacitor {odd[0]} has an odd unit count, "
-                             f"and a {rows} x {columns} grid has no centre cell")
-
     grid = [[None] * columns for _ in range(rows)]
-    if odd:
-        grid[rows // 2][columns // 2] = odd[0]
+    if len(odd) % 2:
+        if cells % 2 == 0:
+            raise ParameterError(f"capacitor {odd[0]} has an odd unit count and no other capacitor to share a "
+                                 f"mirrored pair with, and a {rows} x {columns} grid has no centre cell")
+        grid[rows // 2][columns // 2] = odd.pop(0)
 
     # pairs through the centre, nearest first
     pairs = []
@@ -117,6 +116,11 @@ def common_centroid(counts, rows, columns):
         given[name] += 1
         for row, column in pair:
             grid[row][column] = name
+
+    # odd units next, outside the even ones
+    for (first, second), (low, high) in zip(zip(odd[::2], odd[1::2]), pairs[total:]):
+        grid[low[0]][low[1]] = first
+        grid[high[0]][high[1]] = second
     return grid
 
 
@@ -152,6 +156,14 @@ class _Plan:
     spec: ArraySpec
     grid: list
     names: list
+
+    @property
+    def bottoms(self):
+        """The bottom-plate nets in bus order."""
+        return list(dict.fromkeys(self.spec.nets[name][1] for name in self.names))
+
+    def bottom(self, name):
+        return None if name is None else self.spec.nets[name][1]
     unit_top: db.Box
     pitch_x: int
     pitch_y: int
@@ -199,7 +211,8 @@ def check(kit, spec):
         raise ParameterError(f"ring width = {spec.ring:.6g} um is under the kit's minimum of {mim_a} um (MIM.a)")
     on_grid("ring width", spec.ring, GRID)
 
-    seen = {}
+    # Bottom plates may share a net, such as a clock. Top plates each have their own.
+    tops, bottoms = {}, {}
     for name in names:
         top, bottom = spec.nets[name]
         if top == bottom:
@@ -207,9 +220,14 @@ def check(kit, spec):
         for net in (top, bottom):
             if net == spec.dummy:
                 raise ParameterError(f"capacitor {name} has a plate on the dummy net {net}")
-            if net in seen:
-                raise ParameterError(f"capacitors {seen[net]} and {name} share the net {net}")
-            seen[net] = name
+        if top in tops:
+            raise ParameterError(f"capacitors {tops[top]} and {name} share the top-plate net {top}")
+        tops[top] = name
+        bottoms.setdefault(bottom, name)
+    for net in set(tops) & set(bottoms):
+        raise ParameterError(f"the net {net} is the top plate of {tops[net]} and the bottom plate of {bottoms[net]}")
+    # Group the capacitors by bottom net, so that neighbouring top-plate tracks and lanes swing in phase.
+    names = sorted(names, key=lambda name: list(bottoms).index(spec.nets[name][1]))
 
     unit_top = _unit_top(kit, nm(spec.w), nm(spec.l))
     ring = nm(spec.ring)
@@ -256,11 +274,11 @@ def _grid_shapes(counts):
     """Grids that hold every unit with sides at most ASPECT to one, fewest dummies first, then the most square,
     taller before wider, since rows run out of tracks first."""
     units = sum(counts.values())
-    odd = any(count % 2 for count in counts.values())
+    centre = sum(count % 2 for count in counts.values()) % 2
     shapes = set()
-    for columns in range(1, units + 1, 2 if odd else 1):
+    for columns in range(1, units + 1, 2 if centre else 1):
         rows = -(-units // columns)
-        if odd and rows % 2 == 0:
+        if centre and rows % 2 == 0:
             rows += 1
         if max(rows, columns) <= ASPECT * min(rows, columns) or units <= ASPECT:
             shapes.add((rows * columns - units, abs(rows - columns), -rows, rows, columns))
@@ -350,15 +368,15 @@ def _route(kit, plan):
     space4 = nm(kit.rule("Mn_e"))
     least = nm(kit.rule("Vn_a")) + 2 * nm(kit.rule("Vn_c1"))
     band = w + 2 * enclosure5
-    columns = [[line[column] for line in plan.grid] for column in range(plan.columns)]
-    needed = max(len(_nets_in(cells, plan.names)) for cells in columns)
+    columns = [[plan.bottom(line[column]) for line in plan.grid] for column in range(plan.columns)]
+    needed = max(len(_nets_in(cells, plan.bottoms)) for cells in columns)
     plan.track_width = min(TRACK_WIDTH, snap(band // needed - space4))
     if plan.track_width < max(least, nm(kit.rule("Mn_a"))):
         column_limit = band // (max(least, nm(kit.rule("Mn_a"))) + space4)
         return (f"a column of a {plan.rows} x {plan.columns} grid holds {needed} nets, and a unit of "
                 f"w = {spec.w:.6g} um has room for {_tracks(column_limit, 'Metal4')}")
     for cells in columns:
-        nets = _nets_in(cells, plan.names)
+        nets = _nets_in(cells, plan.bottoms)
         plan.column_slots.append({net: snap(-enclosure5 + band * (2 * index + 1) // (2 * len(nets))
                                                       - plan.track_width // 2)
                                   for index, net in enumerate(nets)})
@@ -384,8 +402,8 @@ def _listed(nets):
 
 
 def capacitor_array(kit, layout, spec, name="caparray"):
-    """Draw the array. Its terminals are each capacitor's top plate (TopMetal1, at the foot of its bus on the
-    right), its bottom plate (a Metal3 bus along the foot) and the dummy net (the ring's lower left corner)."""
+    """Draw the array. Its terminals are each capacitor's top plate (TopMetal1, at the foot of its lane on the
+    right), each bottom-plate net (a Metal3 bus along the foot) and the dummy net (Metal2 at the ring's lower left corner)."""
     plan = check(kit, spec)
     w, l = nm(spec.w), nm(spec.l)
     cell = layout.create_cell(name)
@@ -413,10 +431,10 @@ def capacitor_array(kit, layout, spec, name="caparray"):
 
     terminals = []
     for index, capacitor in enumerate(plan.names):
-        top, bottom = spec.nets[capacitor]
-        terminals.append(Terminal(top, "TopMetal1", tops[index]))
-        terminals.append(Terminal(bottom, "Metal3", buses[index]))
-    terminals.append(Terminal(spec.dummy, "TopMetal1", corners[0]))
+        terminals.append(Terminal(spec.nets[capacitor][0], "TopMetal1", tops[index], "top"))
+    for net, bus in zip(plan.bottoms, buses):
+        terminals.append(Terminal(net, "Metal3", bus, "bottom"))
+    terminals.append(Terminal(spec.dummy, "Metal2", corners[0], "dummy"))
     return Primitive(cell, terminals)
 
 
@@ -446,12 +464,20 @@ def _ring(kit, draw, plan, inner, outer):
                db.Box(inner.right - reach, inner.top - gap, outer.right + reach, inner.top)]
     for corner in corners:
         draw.stack(corner, "Metal5", "TopMetal1")
+
+    # The lower left corner takes the dummy net down to Metal2, its Via4 at MIM.i from the strips above and below.
+    corner = corners[0]
+    draw.stack(corner, "Metal2", "Metal4")
+    size, space, end = nm(kit.rule("Vn_a")), nm(kit.rule("Vn_b1")), nm(kit.rule("Vn_c1"))
+    draw.cuts("Via4", db.Box(corner.left, corner.bottom + MIM_TO_VIA4 - end, corner.right,
+                             corner.top - MIM_TO_VIA4 + end), size, space, end)
     return corners
 
 
 def _bottom_plates(kit, draw, plan, origins, inner, outer, core):
-    """Metal4 tracks under each column with Via4 below each unit's MIM, down to one Metal3 bus for each
-    capacitor under the ring. Dummy tracks end below the ring's bottom strip. Gives the buses."""
+    """Metal4 tracks under each column with Via4 below each unit's MIM, one for each bottom-plate net there, down
+    to one Metal3 bus for each such net under the ring. Dummy tracks end below the ring's bottom strip. Gives the
+    buses."""
     l = nm(plan.spec.l)
     enclosure = nm(kit.rule("Mim_c"))
     size, space, end = nm(kit.rule("Vn_a")), nm(kit.rule("Vn_b1")), nm(kit.rule("Vn_c1"))
@@ -460,20 +486,20 @@ def _bottom_plates(kit, draw, plan, origins, inner, outer, core):
 
     buses = []
     top = inner.bottom
-    for _ in plan.names:
+    for _ in plan.bottoms:
         buses.append(draw.box("Metal3", db.Box(left, top - BUS_WIDTH, right, top)))
         top -= BUS_WIDTH + bus_space
 
     for column, slots in enumerate(plan.column_slots):
         for net, slot in slots.items():
-            rows = [row for row in range(plan.rows) if plan.grid[row][column] == net]
+            rows = [row for row in range(plan.rows) if plan.bottom(plan.grid[row][column]) == net]
             x = origins[0, column].x + slot
             highest = origins[rows[-1], column].y + l + enclosure
             if net is None:
                 lowest = outer.bottom - _via4_reach(kit)
                 draw.cuts("Via4", _via4_band(x, outer.bottom, plan.track_width, size, end), size, space, end)
             else:
-                bus = buses[plan.names.index(net)]
+                bus = buses[plan.bottoms.index(net)]
                 lowest = bus.bottom
                 draw.cuts("Via3", db.Box(x, bus.bottom, x + plan.track_width, bus.top), size, space, end)
             draw.box("Metal4", db.Box(x, lowest, x + plan.track_width, highest))

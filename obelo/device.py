@@ -77,10 +77,9 @@ def check(kit, spec):
     if finger > limits["max_w"] + 1e-9:
         raise ParameterError(f"finger width w/fingers = {finger:.6g} um is over the kit's maximum of "
                              f"{limits['max_w']} um ({spec.kind}_maxW)")
-    on_grid("finger width w/fingers", finger, GRID)
-    if finger < 0.3 - 1e-9:
-        # The PCell leaves such a finger without contacts unless it is a multiple of 10 nm.
-        on_grid("finger width w/fingers under 0.3 um", finger, 10)
+    # The PCell leaves a finger under 0.3 um without contacts unless it is a multiple of 10 nm, and the straps
+    # centre their pads on the finger, which needs an even number of grid steps.
+    on_grid("finger width w/fingers", finger, 2 * GRID)
     if finger < MIN_STRAPPED_FINGER - 1e-9:
         raise ParameterError(f"finger width w/fingers = {finger:.6g} um is under {MIN_STRAPPED_FINGER} um, "
                              "the least that holds the drain strap's Via1 pad")
@@ -159,8 +158,8 @@ def device(kit, layout, spec, taps=True):
     shortfall = GRID * -(-shortfall // (2 * GRID))
     drain_bar = draw.box("Metal2", db.Box(left - shortfall, middle - pad // 2, right + shortfall, middle - pad // 2 + pad))
 
-    terminals = [Terminal(spec.gate, "Metal1", gate_bar), Terminal(spec.source, "Metal1", source_bar),
-                 Terminal(spec.drain, "Metal2", drain_bar)]
+    terminals = [Terminal(spec.gate, "Metal1", gate_bar, "gate"), Terminal(spec.source, "Metal1", source_bar, "source"),
+                 Terminal(spec.drain, "Metal2", drain_bar, "drain")]
     if taps:
         terminals += _end_taps(kit, draw, spec, active, source_bar.bottom, gate_top)
     return Primitive(cell, terminals)
@@ -177,7 +176,7 @@ def _end_taps(kit, draw, spec, active, bottom, top):
         metal = draw.box("Metal1", column.enlarged(-enclosure, -(enclosure - nm(kit.rule("M1_c1")))))
         if spec.kind == "nmos":
             draw.box("pSD", column.enlarged(TAP_GAP - nm(kit.rule("pSD_d")), TAP_GAP - nm(kit.rule("pSD_d"))))
-        terminals.append(Terminal(spec.body, "Metal1", metal))
+        terminals.append(Terminal(spec.body, "Metal1", metal, "body"))
     if spec.kind == "pmos":
         well = nm(kit.rule("NW_e"))
         draw.box("NWell", db.Box(columns[0].left - well, bottom - well, columns[1].right + well, top + well))

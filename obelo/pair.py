@@ -176,9 +176,9 @@ def pair(kit, layout, spec, name=None):
     _jumper(kit, draw, bar_b, db.Box(left - via_pad, tracks["A"].bottom, left, tracks["A"].top), via_pad)
 
     a, b = spec.drains
-    terminals = [Terminal(a, "Metal2", tracks["A"]), Terminal(b, "Metal2", tracks["B"]),
-                 Terminal(spec.source, "Metal1", source_bar),
-                 Terminal(b, "Metal1", bar_a), Terminal(a, "Metal1", bar_b)]
+    terminals = [Terminal(a, "Metal2", tracks["A"], "drain"), Terminal(b, "Metal2", tracks["B"], "drain"),
+                 Terminal(spec.source, "Metal1", source_bar, "source"),
+                 Terminal(b, "Metal1", bar_a, "gate"), Terminal(a, "Metal1", bar_b, "gate")]
     return Primitive(cell, terminals)
 
 

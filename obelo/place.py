@@ -53,22 +53,25 @@ def label_ports(kit, top, ports, terminals):
 
 
 def wells(kit, layout, schematic, rings, guard, prefix=""):
-    """One well for each body net of the schematic's MOS devices, cross-coupled pairs drawn as pairs.
-    NMOS go into isolated p-wells whose n-ring net rings names, PMOS into n-wells. Returns a dict body net to well."""
+    """One well for each body net and kind of the schematic's MOS devices, cross-coupled pairs drawn as pairs.
+    NMOS go into isolated p-wells whose n-ring net rings names, or the body net itself where rings is None, and PMOS
+    into n-wells. Returns a dict (kind, body net) to well."""
     placed = {}
     for body, instances in schematic.by_body().items():
         specs = [instance.spec() for instance in instances]
-        kinds = {spec.kind for spec in specs}
-        if len(kinds) != 1:
-            raise KitError(f"{schematic.name}: the body net {body} holds both NMOS and PMOS")
-        pairs, single = find_pairs(specs)
-        items = pairs + single
-        if kinds == {"nmos"}:
-            if body not in rings:
-                raise KitError(f"{schematic.name}: the NMOS body net {body} has no n-ring net in the layout script")
-            placed[body] = isolated_well(kit, layout, items, body, rings[body], guard, name=f"{prefix}isowell_{body}")
-        else:
-            placed[body] = n_well(kit, layout, items, body, guard, name=f"{prefix}nwell_{body}")
+        for kind in ("nmos", "pmos"):
+            pairs, single = find_pairs([spec for spec in specs if spec.kind == kind])
+            items = pairs + single
+            if not items:
+                continue
+            if kind == "nmos":
+                if rings is not None and body not in rings:
+                    raise KitError(f"{schematic.name}: the NMOS body net {body} has no n-ring net in the layout script")
+                ring = body if rings is None else rings[body]
+                placed[kind, body] = isolated_well(kit, layout, items, body, ring, guard,
+                                                   name=f"{prefix}isowell_{body}")
+            else:
+                placed[kind, body] = n_well(kit, layout, items, body, guard, name=f"{prefix}nwell_{body}")
     return placed
 
 

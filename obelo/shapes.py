@@ -45,9 +45,10 @@ class Terminal:
     net: str
     layer: str
     box: db.Box
+    role: str = ""
 
     def transformed(self, trans):
-        return Terminal(self.net, self.layer, self.box.transformed(trans))
+        return Terminal(self.net, self.layer, self.box.transformed(trans), self.role)
 
 
 @dataclass

@@ -20,10 +20,11 @@ TIE_GAP = 300
 
 
 def isolated_well(kit, layout, specs, body, ring, guard, name="isowell"):
-    """Place the NMOS devices and pairs of specs in a row in one isolated p-well. Every body must be the net body."""
+    """Place the NMOS devices and pairs of specs in a row in one isolated p-well. Every body must be the net body.
+    The n-ring may share the body's net, which ties the well to its ring."""
     _check(specs, "nmos", body, "an isolated p-well")
-    if len({body, ring, guard}) != 3:
-        raise ParameterError(f"body, ring and guard must be three nets, not {body}, {ring}, {guard}")
+    if guard in (body, ring):
+        raise ParameterError(f"the guard {guard} must differ from the body {body} and the ring {ring}")
 
     tap_gap = snap_up(nm(kit.rule("pSD_b")) + IMPLANT_ENCLOSURE + 50, 50)
     # nmosi.b asks 1.24 um of nBuLay around the body tap, and the nBuLay ends 0.65 um past the NWell's inner edge.
@@ -38,7 +39,7 @@ def isolated_well(kit, layout, specs, body, ring, guard, name="isowell"):
     # body tap ring
     taps = inner.enlarged(tap_gap + TAP_WIDTH, tap_gap + TAP_WIDTH)
     _tap_ring(kit, draw, taps, TAP_WIDTH, p_type=True, implant_enclosure=IMPLANT_ENCLOSURE)
-    terminals.append(Terminal(body, "Metal1", _ring_side(taps, TAP_WIDTH)))
+    terminals.append(Terminal(body, "Metal1", _ring_side(taps, TAP_WIDTH), "body"))
 
     # n-ring on nBuLay
     well_inner = taps.enlarged(tap_to_ring, tap_to_ring)
@@ -47,20 +48,18 @@ def isolated_well(kit, layout, specs, body, ring, guard, name="isowell"):
     draw.box("nBuLay", well_outer.enlarged(-BURIED_INSET, -BURIED_INSET))
     tie = well_outer.enlarged(-RING_TIE_ENCLOSURE, -RING_TIE_ENCLOSURE)
     _tap_ring(kit, draw, tie, RING_WIDTH - 2 * RING_TIE_ENCLOSURE, p_type=False)
-    terminals.append(Terminal(ring, "Metal1", _ring_side(tie, RING_WIDTH - 2 * RING_TIE_ENCLOSURE)))
+    terminals.append(Terminal(ring, "Metal1", _ring_side(tie, RING_WIDTH - 2 * RING_TIE_ENCLOSURE), "ring"))
 
     # guard ring
     outer = well_outer.enlarged(RING_TO_GUARD + GUARD_WIDTH, RING_TO_GUARD + GUARD_WIDTH)
     _tap_ring(kit, draw, outer, GUARD_WIDTH, p_type=True, implant_enclosure=IMPLANT_ENCLOSURE)
-    terminals.append(Terminal(guard, "Metal1", _ring_side(outer, GUARD_WIDTH)))
+    terminals.append(Terminal(guard, "Metal1", _ring_side(outer, GUARD_WIDTH), "guard"))
     return Primitive(cell, terminals)
 
 
 def n_well(kit, layout, specs, body, guard, name="nwell"):
-    """Place the PMOS devices and pairs of specs in a row in one n-well tied to body."""
+    """Place the PMOS devices and pairs of specs in a row in one n-well tied to body, which may be the guard's net."""
     _check(specs, "pmos", body, "an n-well")
-    if body == guard:
-        raise ParameterError(f"body and guard must be two nets, not {body} twice")
 
     cell = layout.create_cell(name)
     draw = Drawing(kit, cell)
@@ -70,14 +69,14 @@ def n_well(kit, layout, specs, body, guard, name="nwell"):
     # n+ tie ring
     tie = inner.enlarged(TIE_GAP + TAP_WIDTH, TIE_GAP + TAP_WIDTH)
     _tap_ring(kit, draw, tie, TAP_WIDTH, p_type=False)
-    terminals.append(Terminal(body, "Metal1", _ring_side(tie, TAP_WIDTH)))
+    terminals.append(Terminal(body, "Metal1", _ring_side(tie, TAP_WIDTH), "body"))
     well = tie.enlarged(nm(kit.rule("NW_e")), nm(kit.rule("NW_e")))
     draw.box("NWell", well)
 
     # guard ring
     outer = well.enlarged(RING_TO_GUARD + GUARD_WIDTH, RING_TO_GUARD + GUARD_WIDTH)
     _tap_ring(kit, draw, outer, GUARD_WIDTH, p_type=True, implant_enclosure=IMPLANT_ENCLOSURE)
-    terminals.append(Terminal(guard, "Metal1", _ring_side(outer, GUARD_WIDTH)))
+    terminals.append(Terminal(guard, "Metal1", _ring_side(outer, GUARD_WIDTH), "guard"))
     return Primitive(cell, terminals)
 
 

@@ -9,11 +9,12 @@ import pytest
 from obelo import load_kit
 from obelo.array import ArraySpec, capacitor_array, centroid, check, common_centroid
 from obelo.device import ParameterError
+from obelo.shapes import nm
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "caparray"
 FIXTURES = Path(__file__).parent / "fixtures" / "caparray"
-CONDUCTORS = [("Metal3", "Via3"), ("Via3", "Metal4"), ("Metal4", "Via4"), ("Via4", "Metal5"),
+CONDUCTORS = [("Metal2", "Via2"), ("Via2", "Metal3"), ("Metal3", "Via3"), ("Via3", "Metal4"), ("Metal4", "Via4"), ("Via4", "Metal5"),
               ("Metal5", "TopVia1"), ("TopVia1", "TopMetal1"), ("TopMetal1", "Vmim"), ("Vmim", "MIM"),
               ("TopMetal1", "TopVia2"), ("TopVia2", "TopMetal2")]
 
@@ -25,7 +26,7 @@ def kit():
 
 def spec(**values):
     counts = values.pop("counts", {"A": 2, "B": 2})
-    nets = {name: (f"T{name}", f"B{name}") for name in counts}
+    nets = values.pop("nets", None) or {name: (f"T{name}", f"B{name}") for name in counts}
     return ArraySpec(**{"w": 4.0, "l": 4.0, "counts": counts, "nets": nets} | values)
 
 
@@ -62,7 +63,8 @@ def test_largest_unit_passes_the_check(kit):
 
 @pytest.mark.parametrize("nets, message", [
     ({"A": ("TA", "TA"), "B": ("TB", "BB")}, "capacitor A has both plates on TA"),
-    ({"A": ("TA", "BA"), "B": ("TB", "BA")}, "capacitors A and B share the net BA"),
+    ({"A": ("TA", "BA"), "B": ("TA", "BB")}, "capacitors A and B share the top-plate net TA"),
+    ({"A": ("TA", "BA"), "B": ("TB", "TA")}, "the net TA is the top plate of A and the bottom plate of B"),
     ({"A": ("TA", "DUMMY"), "B": ("TB", "BB")}, "capacitor A has a plate on the dummy net DUMMY"),
     ({"A": ("TA", "BA")}, r"counts and nets name different capacitors \(B\)"),
 ])
@@ -95,9 +97,34 @@ def test_odd_count_takes_the_centre_and_dummies_fill_the_rest():
         assert centroid(grid, name) == (2.0, 2.0)
 
 
+def test_two_odd_counts_share_a_mirrored_pair_outside_the_even_units():
+    for counts in ({"A": 4, "B": 4, "P": 1, "Q": 1}, {"Q": 1, "P": 1, "B": 4, "A": 4}):
+        grid = common_centroid(counts, 2, 5)
+        assert centroid(grid, "A") == centroid(grid, "B") == (0.5, 2.0)
+        (p_row, p_column), (q_row, q_column) = centroid(grid, "P"), centroid(grid, "Q")
+        assert (p_row + q_row, p_column + q_column) == (1.0, 4.0)
+        assert {p_column, q_column} == {0.0, 4.0}
+        assert [name for line in grid for name in line].count(None) == 0
+
+
+def test_bottom_plates_share_a_bus(kit):
+    nets = {"A": ("TA", "CK"), "B": ("TB", "CKB"), "C": ("TC", "CK"), "D": ("TD", "CKB")}
+    values = ArraySpec(18.2, 18.2, dict.fromkeys(nets, 2), nets)
+    plan = check(kit, values)
+    assert plan.names == ["A", "C", "B", "D"]
+    assert plan.bottoms == ["CK", "CKB"]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    terminals = capacitor_array(kit, layout, values).terminals
+    assert [terminal.net for terminal in terminals if terminal.layer == "Metal3"] == ["CK", "CKB"]
+    assert [terminal.net for terminal in terminals if terminal.layer == "TopMetal1"] == ["TA", "TC", "TB", "TD"]
+
+
 @pytest.mark.parametrize("counts, rows, columns, message", [
-    ({"A": 3, "B": 5}, 3, 3, "capacitors A, B have odd unit counts"),
-    ({"A": 3, "B": 4}, 2, 4, "capacitor A has an odd unit count, and a 2 x 4 grid has no centre cell"),
+    ({"A": 3, "B": 5, "C": 1}, 2, 5, "capacitor A has an odd unit count and no other capacitor to share a mirrored "
+                                     "pair with, and a 2 x 5 grid has no centre cell"),
+    ({"A": 3, "B": 4}, 2, 4, "capacitor A has an odd unit count and no other capacitor to share a mirrored pair "
+                             "with, and a 2 x 4 grid has no centre cell"),
     ({"A": 10, "B": 8}, 4, 4, r"18 units do not fit in 4 x 4 = 16 cells"),
     ({"A": 0, "B": 4}, 2, 2, "capacitor A's unit count = 0 is not a whole number of at least 1"),
 ])
@@ -112,14 +139,19 @@ def test_row_without_room_for_its_tracks_is_refused(kit):
         check(kit, spec(w=10.0, l=10.0, counts=counts, rows=4, columns=4))
 
 
-@pytest.mark.parametrize("counts, rows, columns", [
-    ({name: 2 for name in "ABCDEFGH"}, None, None),
-    ({"A": 9, "B": 8, "C": 6}, 5, 5),
+PUMP = {f"C{stage}{phase}": 1 if stage == 4 else 4 for stage in (1, 2, 3, 4) for phase in "UD"}
+PUMP_NETS = {name: (f"{name[2]}{name[1]}", "CK" if name[2] == "U" else "CKB") for name in PUMP}
+
+
+@pytest.mark.parametrize("side, counts, rows, columns, nets", [
+    (18.2, {name: 2 for name in "ABCDEFGH"}, None, None, None),
+    (18.2, {"A": 9, "B": 8, "C": 6}, 5, 5, None),
+    (25.8, PUMP, 4, 7, PUMP_NETS),
 ])
-def test_every_plate_reaches_its_own_terminal(kit, counts, rows, columns):
+def test_every_plate_reaches_its_own_terminal(kit, side, counts, rows, columns, nets):
     layout = db.Layout()
     layout.dbu = 0.001
-    values = spec(w=18.2, l=18.2, counts=counts, rows=rows, columns=columns)
+    values = spec(w=side, l=side, counts=counts, rows=rows, columns=columns, nets=nets)
     plan = check(kit, values)
     primitive = capacitor_array(kit, layout, values)
     primitive.cell.flatten(True)
@@ -139,9 +171,12 @@ def test_every_plate_reaches_its_own_terminal(kit, counts, rows, columns):
         assert found is not None, f"nothing on {layer} at {point}"
         return found.cluster_id
 
-    terminals = {terminal.net: net(terminal.layer, terminal.box.center()) for terminal in primitive.terminals}
-    assert len(set(terminals.values())) == len(terminals) == 2 * len(counts) + 1
-    middle = 9100
+    terminals = {}
+    for terminal in primitive.terminals:
+        found = net(terminal.layer, terminal.box.center())
+        assert terminals.setdefault(terminal.net, found) == found
+    assert len(set(terminals.values())) == len(terminals) == len({net for pair in values.nets.values() for net in pair}) + 1
+    middle = nm(side / 2)
     for row, line in enumerate(plan.grid):
         for column, name in enumerate(line):
             x, y = column * plan.pitch_x, row * plan.pitch_y

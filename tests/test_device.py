@@ -33,8 +33,9 @@ def test_just_inside_draws(kit, values):
     ({"l": 0.1325}, r"l = 0.1325 um is no multiple of 5 nm"),
     ({"w": 0.145}, r"finger width w/fingers = 0.145 um is under the kit's minimum of 0.15 um \(nmos_minW\)"),
     ({"w": 10.005}, r"finger width w/fingers = 10.005 um is over the kit's maximum of 10.0 um \(nmos_maxW\)"),
-    ({"w": 3.0025}, r"finger width w/fingers = 3.0025 um is no multiple of 5 nm"),
-    ({"w": 0.255}, r"finger width w/fingers under 0.3 um = 0.255 um is no multiple of 10 nm"),
+    ({"w": 3.0025}, r"finger width w/fingers = 3.0025 um is no multiple of 10 nm"),
+    ({"w": 3.005}, r"finger width w/fingers = 3.005 um is no multiple of 10 nm"),
+    ({"w": 0.255}, r"finger width w/fingers = 0.255 um is no multiple of 10 nm"),
     ({"w": 0.29}, r"finger width w/fingers = 0.29 um is under 0.3 um, the least that holds the drain strap"),
     ({"fingers": 0}, r"fingers = 0 is outside 1 to 100 \(nmos_maxNG\)"),
     ({"w": 30.3, "fingers": 101}, r"fingers = 101 is outside 1 to 100 \(nmos_maxNG\)"),
@@ -65,5 +66,13 @@ def test_isolated_well_refuses_pmos_and_foreign_body(kit):
         isolated_well(kit, layout, [DeviceSpec("pmos", 6.0, 0.13, 2, body="B")], "B", "ISO", "GND")
     with pytest.raises(ParameterError, match="not on the well's net B"):
         isolated_well(kit, layout, [DeviceSpec("nmos", 3.0, 0.13, 1, body="V2")], "B", "ISO", "GND")
-    with pytest.raises(ParameterError, match="three nets"):
-        isolated_well(kit, layout, [DeviceSpec("nmos", 3.0, 0.13, 1, body="B")], "B", "B", "GND")
+    with pytest.raises(ParameterError, match="the guard GND must differ from the body GND"):
+        isolated_well(kit, layout, [DeviceSpec("nmos", 3.0, 0.13, 1, body="GND")], "GND", "ISO", "GND")
+    with pytest.raises(ParameterError, match="must differ from the body B and the ring GND"):
+        isolated_well(kit, layout, [DeviceSpec("nmos", 3.0, 0.13, 1, body="B")], "B", "GND", "GND")
+
+
+def test_isolated_well_ring_may_share_the_body_net(kit):
+    layout = db.Layout()
+    well = isolated_well(kit, layout, [DeviceSpec("nmos", 3.0, 0.13, 1, body="B")], "B", "B", "GND")
+    assert [terminal.net for terminal in well.terminals[-3:]] == ["B", "B", "GND"]

@@ -49,6 +49,8 @@ def test_finger_just_under_the_drain_tracks_is_refused(kit):
     least = min_finger(kit)
     draw(kit, fingers=2, w=2 * least)
     with pytest.raises(ParameterError, match="both drain tracks"):
+        draw(kit, fingers=2, w=2 * (least - 0.01))
+    with pytest.raises(ParameterError, match="no multiple of 10 nm"):
         draw(kit, fingers=2, w=2 * (least - 0.005))
 
 

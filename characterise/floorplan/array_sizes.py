@@ -11,24 +11,36 @@ from obelo.device import ParameterError
 STAGES = [f"C{stage}{phase}" for stage in (1, 2, 3) for phase in "UD"]
 BIAS = ["C4U", "C4D"]
 
-# name, unit side in um, units of each pump capacitor, units of each bias capacitor
+# name, unit side in um, units of each pump capacitor, units of each bias capacitor, capacitors, grid
 CANDIDATES = [
-    ("caparray_test", 18.2, 8, None, ["C1", "C2"]),
-    ("three stages", 18.2, 8, None, STAGES),
-    ("three stages, 1 pF units", 25.8, 4, None, STAGES),
-    ("three stages and bias, 0.5 pF units", 18.2, 8, 2, STAGES + BIAS),
-    ("three stages and bias, 0.4 pF units", 16.3, 10, 2, STAGES + BIAS),
-    ("three stages and bias, 0.25 pF units", 12.85, 16, 2, STAGES + BIAS),
+    ("caparray_test", 18.2, 8, None, ["C1", "C2"], None),
+    ("three stages", 18.2, 8, None, STAGES, None),
+    ("three stages, 1 pF units", 25.8, 4, None, STAGES, None),
+    ("three stages and bias, 0.5 pF units", 18.2, 8, 2, STAGES + BIAS, None),
+    ("three stages and bias, 0.5 pF units", 18.2, 8, 1, STAGES + BIAS, None),
+    ("three stages and bias, 0.4 pF units", 16.3, 10, 1, STAGES + BIAS, None),
+    ("three stages and bias, 0.25 pF units", 12.85, 16, 1, STAGES + BIAS, None),
+    ("three stages and bias, 1 pF units", 25.8, 4, 1, STAGES + BIAS, (7, 4)),
+    ("three stages and bias, 1 pF units", 25.8, 4, 1, STAGES + BIAS, (6, 5)),
+    ("three stages and bias, 1 pF units", 25.8, 4, 1, STAGES + BIAS, (9, 3)),
 ]
+
+
+def nets(capacitor):
+    """The pump's nets: top plates on the pumped nodes, bottom plates on CK for U and CKB for D."""
+    if capacitor in ("C1", "C2"):
+        return f"TOP{capacitor[1]}", f"BOT{capacitor[1]}"
+    return f"{capacitor[2]}{capacitor[1]}", "CK" if capacitor[2] == "U" else "CKB"
 
 
 def main():
     kit = load_kit()
     print(f"{'array':40} {'unit um':>8} {'grid':>7} {'pF':>7} {'um2':>9} {'um2/pF':>7} {'in ring':>8} {'MIM':>7}")
-    for name, side, units, bias, capacitors in CANDIDATES:
+    for name, side, units, bias, capacitors, grid in CANDIDATES:
         counts = {capacitor: bias if capacitor in BIAS else units for capacitor in capacitors}
-        nets = {capacitor: (f"T{capacitor}", f"B{capacitor}") for capacitor in capacitors}
-        spec = ArraySpec(w=side, l=side, counts=counts, nets=nets)
+        rows, columns = grid or (None, None)
+        spec = ArraySpec(w=side, l=side, counts=counts, nets={capacitor: nets(capacitor) for capacitor in capacitors},
+                         rows=rows, columns=columns)
         layout = db.Layout()
         layout.dbu = 0.001
         try:

@@ -1,0 +1,212 @@
+"""Floorplan of the three-stage pumps: one capacitor array, the wells in a row under it, and Metal3 trunks that join
+them. Both pumps are drawn by the same steps, so the twin's devices and capacitors sit where the FBB pump's do."""
+
+import re
+from dataclasses import replace
+
+import klayout.db as db
+
+from .array import MODEL, capacitor_array, from_netlist
+from .kit import KitError, load_kit
+from .netlist import read_netlist
+from .place import label_ports, new_layout, wells
+from .shapes import Drawing, Terminal, nm, snap
+
+GUARD = "GND"
+# One grid for both pumps. The twin leaves the bias stage's two cells to the dummies.
+GRID = (4, 7)
+# Wells from left to right by kind and first stage. The stage-2 NMOS well comes late, because the FBB pump's bias
+# pair shares it and widens it. Every other well then sits at the same place in both pumps.
+ORDER = [("nmos", 1), ("pmos", 1), ("pmos", 2), ("nmos", 3), ("pmos", 3), ("nmos", 2), ("pmos", 4)]
+PUMPED = re.compile(r"[UD](\d+)$")
+# Trunks from the row outwards. Each net keeps its height in both pumps, and ground runs lowest, over the array's
+# dummy corner.
+BELOW = ["D1", "D2", "D3", "D4", "VIN", "V1", "V2", "VOUT", "V4"]
+ABOVE = ["U1", "U2", "U3", "U4"]
+ROW_LEFT = 6000
+TRUNK_WIDTH = 1000
+TRUNK_SPACE = 1000
+DROP_WIDTH = 400
+DROP_PITCH = 1200
+# Each lane takes its trunk through a stack this tall, which holds a TopVia1 with its TopMetal1 enclosure.
+LANE_STACK = 2000
+
+
+def build(cell, netlist_path, gds_path):
+    kit = load_kit()
+    schematic = read_netlist(netlist_path).subcircuit(cell)
+    layout, top = new_layout(cell)
+    draw = Drawing(kit, top)
+
+    # capacitors
+    capacitors = [instance for instance in schematic.instances if instance.model == MODEL]
+    spec = replace(from_netlist(capacitors, GUARD, netlist_path), rows=GRID[0], columns=GRID[1])
+    array = capacitor_array(kit, layout, spec, name=f"{cell}_array")
+    top.insert(db.CellInstArray(array.cell.cell_index(), db.Trans()))
+    array_terminals = array.placed(db.Trans())
+    bus_top = max(terminal.box.top for terminal in array_terminals if terminal.role == "bottom")
+
+    # wells in a row, their trunks below and above
+    placed = sorted(wells(kit, layout, schematic, None, GUARD, prefix=f"{cell}_").items(),
+                    key=lambda item: _slot(cell, item))
+    drops = []
+    x = ROW_LEFT
+    bottom = bus_top + TRUNK_SPACE + (len(BELOW) + 1) * (TRUNK_WIDTH + TRUNK_SPACE)
+    guards = []
+    for _, well in placed:
+        box = well.cell.bbox()
+        trans = db.Trans(db.Vector(x - box.left, bottom - box.bottom))
+        top.insert(db.CellInstArray(well.cell.cell_index(), trans))
+        terminals = well.placed(trans)
+        drops += _drops(terminals)
+        guards += [terminal for terminal in terminals if terminal.role == "guard"]
+        x += box.width() + nm(kit.rule("NBL_c"))
+
+    # guard rings joined along their foot, one drop to the ground trunk
+    bar = draw.box("Metal1", db.Box(min(t.box.left for t in guards), bottom, max(t.box.right for t in guards),
+                                    bottom + max(t.box.height() for t in guards)))
+    for guard in guards:
+        draw.box("Metal1", db.Box(guard.box.left, bottom, guard.box.right, guard.box.top))
+    drops.append(_Drop(GUARD, bar.left + DROP_PITCH, bar, down=True, via=True))
+
+    # trunks
+    row_top = max(well.cell.bbox().height() for _, well in placed) + bottom
+    trunks = _trunks(cell, drops, bus_top, row_top)
+    _check_drops(cell, drops, trunks)
+    lanes = {terminal.net: terminal.box for terminal in array_terminals if terminal.role == "top"}
+    corner = next(terminal.box for terminal in array_terminals if terminal.role == "dummy")
+    labels = []
+    for net, level in trunks.items():
+        xs = [drop.x for drop in drops if drop.net == net]
+        left, right = min(xs) - DROP_WIDTH, max(xs) + DROP_WIDTH
+        if net in lanes:
+            lane = lanes[net]
+            right = lane.right
+            middle = level + TRUNK_WIDTH // 2
+            draw.stack(db.Box(lane.left, middle - LANE_STACK // 2, lane.right, middle + LANE_STACK // 2),
+                       "Metal3", "TopMetal1")
+        if net == GUARD:
+            left = corner.left
+        trunk = draw.box("Metal3", db.Box(left, level, right, level + TRUNK_WIDTH))
+        labels.append(Terminal(net, "Metal3", trunk))
+    missing = sorted(set(lanes) - set(trunks))
+    if missing:
+        raise KitError(f"{cell}: no switch reaches the capacitor plates on {', '.join(missing)}")
+    if trunks[GUARD] > corner.top - TRUNK_WIDTH:
+        raise KitError(f"{cell}: the ground trunk at {trunks[GUARD]} nm misses the array's dummy corner")
+
+    # drops from the terminals to their trunks
+    for drop in drops:
+        _draw_drop(draw, drop, trunks[drop.net])
+
+    label_ports(kit, top, list(schematic.ports) + [net for net in trunks if net not in schematic.ports],
+                labels + array_terminals)
+    layout.write(gds_path)
+
+
+class _Drop:
+    """A vertical Metal2 wire from a terminal to its net's trunk."""
+
+    def __init__(self, net, x, box, down, via):
+        self.net, self.x, self.box, self.down, self.via = net, snap(x), box, down, via
+
+
+def _slot(cell, item):
+    (kind, body), well = item
+    stages = {int(match.group(1)) for terminal in well.terminals if (match := PUMPED.match(terminal.net))}
+    if not stages or (kind, min(stages)) not in ORDER:
+        raise KitError(f"{cell}: the {kind} well on {body} holds stages {sorted(stages)}, which have no place in the row")
+    return ORDER.index((kind, min(stages)))
+
+
+def _drops(terminals):
+    """Drain tracks go to the side where nothing of their pair lies, everything else but gates and guards goes down.
+    A body drop crosses the well's n-ring, and takes a via there when the ring is on the body's net."""
+    drops = []
+    drains = [terminal for terminal in terminals if terminal.role == "drain"]
+    sources = [terminal for terminal in terminals if terminal.role == "source"]
+    for drain in drains:
+        partners = [other for other in drains if other is not drain and _overlap(other.box, drain.box)]
+        if len(partners) != 1:
+            raise KitError(f"the drain track of {drain.net} at {drain.box} has {len(partners)} partners, not one")
+        if partners[0].box.bottom > drain.box.bottom:
+            source = next(source for source in sources if _overlap(source.box, drain.box))
+            middle = drain.box.center().x
+            drops.append(_Drop(drain.net, middle, drain.box, down=True, via=False))
+            # the source drop goes to the end of the source bar farther from the drain drop
+            if middle > source.box.center().x:
+                drops.append(_Drop(source.net, source.box.left + DROP_PITCH, source.box, down=True, via=True))
+            else:
+                drops.append(_Drop(source.net, source.box.right - DROP_PITCH, source.box, down=True, via=True))
+        else:
+            drops.append(_Drop(drain.net, drain.box.center().x, drain.box, down=False, via=False))
+    for body in (terminal for terminal in terminals if terminal.role == "body"):
+        drops.append(_Drop(body.net, body.box.left + DROP_PITCH, body.box, down=True, via=True))
+        for ring in (terminal for terminal in terminals if terminal.role == "ring"):
+            if ring.net != body.net:
+                drops.append(_Drop(ring.net, ring.box.left + DROP_PITCH // 2, ring.box, down=True, via=True))
+            else:
+                drops.append(_Drop(ring.net, body.box.left + DROP_PITCH, ring.box, down=True, via=True))
+    return drops
+
+
+def _overlap(first, second):
+    return first.left < second.right and second.left < first.right
+
+
+def _trunks(cell, drops, bus_top, row_top):
+    """The height of each net's trunk: ground lowest over the array's buses, then the nets below the row, then
+    those above it."""
+    pitch = TRUNK_WIDTH + TRUNK_SPACE
+    levels = {GUARD: bus_top + TRUNK_SPACE}
+    for drop in drops:
+        if drop.net == GUARD:
+            continue
+        if drop.down and drop.net in BELOW:
+            levels[drop.net] = bus_top + TRUNK_SPACE + (len(BELOW) - BELOW.index(drop.net)) * pitch
+        elif not drop.down and drop.net in ABOVE:
+            levels[drop.net] = row_top + TRUNK_SPACE + ABOVE.index(drop.net) * pitch
+        else:
+            side = "below" if drop.down else "above"
+            raise KitError(f"{cell}: the net {drop.net} has no trunk {side} the wells")
+    return levels
+
+
+def _check_drops(cell, drops, trunks):
+    """Refuse two drops of different nets closer than the drop pitch where their heights overlap."""
+    spans = []
+    for drop in drops:
+        level = trunks[drop.net]
+        if drop.down:
+            spans.append((drop, level, drop.box.top))
+        else:
+            spans.append((drop, drop.box.bottom, level + TRUNK_WIDTH))
+    for index, (first, low, high) in enumerate(spans):
+        for second, other_low, other_high in spans[index + 1:]:
+            if first.net == second.net and first.x == second.x:
+                continue
+            if abs(first.x - second.x) < DROP_PITCH // 2 and low < other_high and other_low < high:
+                raise KitError(f"{cell}: the drops of {first.net} and {second.net} at x = {first.x} and {second.x} nm "
+                               "are too close")
+
+
+def _draw_drop(draw, drop, level):
+    half = DROP_WIDTH // 2
+    kit = draw.kit
+    box = drop.box
+    if drop.via:
+        # A Via1 needs its end-cap enclosure on the Metal1 side too, so a thin bar gets a pad below it.
+        height = max(box.height(), nm(kit.rule("V1_a")) + 2 * nm(kit.rule("V1_c1")))
+        pad = db.Box(drop.x - half, box.top - height, drop.x + half, box.top)
+        draw.box("Metal1", pad)
+        draw.vias(pad)
+        start = pad
+    else:
+        start = db.Box(drop.x - half, box.bottom, drop.x + half, box.top)
+    if drop.down:
+        wire = db.Box(drop.x - half, level, drop.x + half, start.top)
+    else:
+        wire = db.Box(drop.x - half, start.bottom, drop.x + half, level + TRUNK_WIDTH)
+    draw.box("Metal2", wire)
+    size, space, end = nm(kit.rule("Vn_a")), nm(kit.rule("Vn_b1")), nm(kit.rule("Vn_c1"))
+    draw.cuts("Via2", db.Box(drop.x - half, level, drop.x + half, level + TRUNK_WIDTH), size, space, end)
