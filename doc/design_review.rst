@@ -37,9 +37,10 @@ later part of the plan is named as not built yet.
      - All pump capacitors share one common-centroid array with a narrow MIM strip as the dummy
        ring, switches and wells go under the array where the rules allow, and the footprint per pF
        is measured on ``caparray_test`` before the capacitance is chosen.
-     - The footprint of ``caparray_test``, 1,058 um2 per pF with its ring and buses, and the
-       six-capacitor arrays drawn by characterise/floorplan/array_sizes.py (doc/floorplan.md).
-       The core_area row waits for ``pump_fbb`` (not built yet).
+     - The core_area row in every sign-off run. In ``make`` on the pumps' first full layout it gave
+       27,524 um2 for ``pump_fbb``, all capacitors in one 4 x 7 array of 1 pF units with the wells
+       under it. The footprint of ``caparray_test`` and the arrays drawn by
+       characterise/floorplan/array_sizes.py chose the unit (doc/floorplan.md).
    * - 3
      - The slow corner first took the strong MIM corner (wcs, 1.1 times nominal). At ss and
        -40 C start-up took 37.8 us with 4.4 pF and 42.5 us with 3.6 pF, so wcs hid 12 % of the
@@ -88,14 +89,16 @@ later part of the plan is named as not built yet.
      - Minor.
      - The planted fault halves a stage-1 capacitor. A bias-stage capacitor error is caught by
        LVS alone, and this table says so.
-     - The capacitor faults in ``signoff/pump.toml`` (not built yet).
+     - The fault cap_halved_layout in ``signoff/pump.toml``, which LVS of ``pump_fbb`` catches in
+       every sign-off run. The fault that halves the capacitor in schematic and layout comes with
+       the phase bench (not built yet).
    * - 9
      - Netgen merges parallel MIM units by area and by perimeter, each to 1 %. One 4 pF device in
        the schematic against 16 units in the layout fails on perimeter.
      - Blocks LVS.
      - The schematic shows each capacitor as the layout's unit with m equal to the unit count.
-     - LVS of ``caparray_test`` and ``pump_stage`` in every sign-off run, where each capacitor
-       is one cap_cmim of 18.2 um by 18.2 um with m = 8. LVS of both pumps is not built yet.
+     - LVS of ``caparray_test``, ``pump_stage``, ``pump_fbb`` and ``pump_twin`` in every sign-off
+       run. In the pumps each pump capacitor is one cap_cmim of 25.8 um by 25.8 um with m = 4.
    * - 10
      - Under the paper's body map VOUT = (V3 - V1) + V1, where the two terms are the forward bias
        of the stage-3 and stage-1 PMOS wells, so VOUT of 0.9 V needs one of them at 0.45 V or
@@ -105,7 +108,8 @@ later part of the plan is named as not built yet.
        with this analysis and three recorded attempts, and the vertical bipolars that the models
        leave out are estimated with pnpMPA and a hand calculation.
      - The three forward-bias rows in every sign-off run and the forward-bias study (not built
-       yet). The rows stay on the pending list meanwhile.
+       yet). The rows stay on the pending list meanwhile. ``pump_fbb`` is laid out with the
+       paper's map, which the body-map check in ``make`` holds to design/body_map.txt.
 
    * - 11
      - The load bench switches its sink on only once VOUT passes 0.8 V, so vout_1u can pass on a

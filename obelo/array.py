@@ -36,6 +36,7 @@ class ArraySpec:
     columns: int = None
     ring: float = 2.0
     dummy: str = "DUMMY"
+    bands: tuple = ()
 
     def unit_capacitance(self):
         """One unit's capacitance in F by the model."""
@@ -70,11 +71,15 @@ def from_netlist(instances, dummy, path=None):
     return ArraySpec(w=w, l=l, counts=counts, nets=nets, dummy=dummy)
 
 
-def common_centroid(counts, rows, columns):
+def common_centroid(counts, rows, columns, bands=None):
     """A rows x columns grid of capacitor names with every centroid at the centre. None marks a dummy unit.
     Capacitors with odd unit counts pair up in name order, and each pair shares one mirrored pair of cells, so
     that the two sit off the centre by equal and opposite steps. Where their number is odd, the first takes the
-    centre cell."""
+    centre cell.
+
+    Bands, where given, are groups of capacitor names from the outside in. Each group takes mirrored pairs of
+    whole rows from the outside in until its units fit, so that neighbouring rows hold other groups only at a
+    band's edge. A lone odd capacitor in a band takes one cell of a mirrored pair and leaves the other a dummy."""
     names = list(counts)
     for name in names:
         _whole(f"capacitor {name}'s unit count", counts[name])
@@ -85,21 +90,49 @@ def common_centroid(counts, rows, columns):
     units = sum(counts.values())
     if units > cells:
         raise ParameterError(f"{units} units do not fit in {rows} x {columns} = {cells} cells")
-    odd = sorted(name for name in names if counts[name] % 2)
     grid = [[None] * columns for _ in range(rows)]
-    if len(odd) % 2:
-        if cells % 2 == 0:
-            raise ParameterError(f"capacitor {odd[0]} has an odd unit count and no other capacitor to share a "
-                                 f"mirrored pair with, and a {rows} x {columns} grid has no centre cell")
-        grid[rows // 2][columns // 2] = odd.pop(0)
+    everywhere = [(row, column) for row in range(rows) for column in range(columns)]
+    if bands is None:
+        _fill(grid, counts, everywhere, lone=False)
+        return grid
+
+    banded = [name for band in bands for name in band]
+    if sorted(banded) != sorted(names):
+        raise ParameterError(f"the bands hold {', '.join(sorted(banded))}, not the capacitors "
+                             f"{', '.join(sorted(names))}")
+    row_pairs = [sorted({row, rows - 1 - row}) for row in range((rows + 1) // 2)]
+    for band in bands:
+        needed = sum(counts[name] for name in band)
+        taken = []
+        while row_pairs and len(taken) * columns < needed:
+            taken += row_pairs.pop(0)
+        if len(taken) * columns < needed:
+            raise ParameterError(f"the band of {', '.join(band)} needs {needed} cells, and the rows left hold "
+                                 f"{len(taken) * columns}")
+        _fill(grid, {name: counts[name] for name in band},
+              [(row, column) for row in taken for column in range(columns)], lone=True)
+    return grid
+
+
+def _fill(grid, counts, cells, lone):
+    """Give the cells to the capacitors in mirrored pairs, nearest the centre first."""
+    rows, columns = len(grid), len(grid[0])
+    names = list(counts)
+    inside = set(cells)
+    centre = (rows // 2, columns // 2) if rows % 2 and columns % 2 and (rows // 2, columns // 2) in inside else None
+    odd = sorted(name for name in names if counts[name] % 2)
+    if len(odd) % 2 and centre is not None:
+        grid[centre[0]][centre[1]] = odd.pop(0)
+    elif len(odd) % 2 and not lone:
+        raise ParameterError(f"capacitor {odd[0]} has an odd unit count and no other capacitor to share a "
+                             f"mirrored pair with, and a {rows} x {columns} grid has no centre cell")
 
     # pairs through the centre, nearest first
     pairs = []
-    for row in range(rows):
-        for column in range(columns):
-            mirror = (rows - 1 - row, columns - 1 - column)
-            if (row, column) < mirror:
-                pairs.append(((row, column), mirror))
+    for row, column in cells:
+        mirror = (rows - 1 - row, columns - 1 - column)
+        if (row, column) < mirror and mirror in inside:
+            pairs.append(((row, column), mirror))
     pairs.sort(key=lambda pair: _pair_order(pair, rows, columns))
 
     # Hand each pair to the capacitor with the fewest units beside it, then to the one furthest behind
@@ -118,10 +151,13 @@ def common_centroid(counts, rows, columns):
             grid[row][column] = name
 
     # odd units next, outside the even ones
-    for (first, second), (low, high) in zip(zip(odd[::2], odd[1::2]), pairs[total:]):
+    rest = pairs[total:]
+    for (first, second), (low, high) in zip(zip(odd[::2], odd[1::2]), rest):
         grid[low[0]][low[1]] = first
         grid[high[0]][high[1]] = second
-    return grid
+    if len(odd) % 2:
+        low, _ = rest[len(odd) // 2]
+        grid[low[0]][low[1]] = odd[-1]
 
 
 def _whole(what, value):
@@ -238,9 +274,19 @@ def check(kit, spec):
         shapes = _grid_shapes(spec.counts)
     else:
         shapes = [_given_shape(spec)]
+    groups = None
+    if spec.bands:
+        if sorted(spec.bands) != sorted(bottoms):
+            raise ParameterError(f"the bands {', '.join(spec.bands)} are not the bottom-plate nets "
+                                 f"{', '.join(bottoms)}, each once")
+        groups = [[name for name in names if spec.nets[name][1] == net] for net in spec.bands]
     reasons = []
     for rows, columns in shapes:
-        grid = common_centroid(spec.counts, rows, columns)
+        try:
+            grid = common_centroid(spec.counts, rows, columns, groups)
+        except ParameterError as error:
+            reasons.append(str(error))
+            continue
         plan = _Plan(spec, grid, names, unit_top, nm(spec.w) + gap_x, nm(spec.l) + gap_y, gap_x, gap_y, ring,
                      ring_top, [], [], 0)
         reasons.append(_route(kit, plan))

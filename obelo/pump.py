@@ -15,6 +15,9 @@ from .shapes import Drawing, Terminal, nm, snap
 GUARD = "GND"
 # One grid for both pumps. The twin leaves the bias stage's two cells to the dummies.
 GRID = (4, 7)
+# The CKB capacitors take the outer rows and the CK capacitors the inner ones, so that a pumped node's units,
+# TopMetal2 tracks and lane lie next to nodes that swing with it. The D trunks run under the bottom row, on CKB.
+BANDS = ("CKB", "CK")
 # Wells from left to right by kind and first stage. The stage-2 NMOS well comes late, because the FBB pump's bias
 # pair shares it and widens it. Every other well then sits at the same place in both pumps.
 ORDER = [("nmos", 1), ("pmos", 1), ("pmos", 2), ("nmos", 3), ("pmos", 3), ("nmos", 2), ("pmos", 4)]
@@ -40,7 +43,7 @@ def build(cell, netlist_path, gds_path):
 
     # capacitors
     capacitors = [instance for instance in schematic.instances if instance.model == MODEL]
-    spec = replace(from_netlist(capacitors, GUARD, netlist_path), rows=GRID[0], columns=GRID[1])
+    spec = replace(from_netlist(capacitors, GUARD, netlist_path), rows=GRID[0], columns=GRID[1], bands=BANDS)
     array = capacitor_array(kit, layout, spec, name=f"{cell}_array")
     top.insert(db.CellInstArray(array.cell.cell_index(), db.Trans()))
     array_terminals = array.placed(db.Trans())

@@ -273,3 +273,32 @@ meas tran eight avg i(veight) from=0.2u to=0.8u
     unit = ArraySpec(18.2, 18.2, {}, {}).unit_capacitance()
     assert measured["one"] == pytest.approx(unit, rel=1e-3)
     assert measured["eight"] == pytest.approx(8 * unit, rel=1e-3)
+
+
+def test_bands_keep_each_phase_in_its_own_rows():
+    bands = [[name for name in PUMP if name.endswith("D")], [name for name in PUMP if name.endswith("U")]]
+    grid = common_centroid(PUMP, 4, 7, bands)
+    assert {name[-1] for row in (0, 3) for name in grid[row] if name} == {"D"}
+    assert {name[-1] for row in (1, 2) for name in grid[row] if name} == {"U"}
+    for name in PUMP:
+        if PUMP[name] % 2 == 0:
+            assert centroid(grid, name) == (1.5, 3.0)
+    assert [name for line in grid for name in line].count(None) == 2
+
+    twin = {name: count for name, count in PUMP.items() if not name.startswith("C4")}
+    twin_grid = common_centroid(twin, 4, 7, [[name for name in band if name in twin] for band in bands])
+    assert twin_grid == [[None if name in ("C4U", "C4D") else name for name in line] for line in grid]
+
+
+@pytest.mark.parametrize("bands, message", [
+    (("CK",), "the bands CK are not the bottom-plate nets CK, CKB, each once"),
+    (("CK", "CKB", "CK"), "the bands CK, CKB, CK are not the bottom-plate nets"),
+])
+def test_bands_must_name_every_bottom_net_once(kit, bands, message):
+    with pytest.raises(ParameterError, match=message):
+        check(kit, spec(w=25.8, l=25.8, counts=PUMP, nets=PUMP_NETS, rows=4, columns=7, bands=bands))
+
+
+def test_band_without_room_is_refused():
+    with pytest.raises(ParameterError, match="the band of B needs 2 cells, and the rows left hold 0"):
+        common_centroid({"A": 6, "B": 2}, 4, 2, [["A"], ["B"]])

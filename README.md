@@ -29,7 +29,7 @@ On a fresh machine, from the project's root:
 
     python3 -m pip install ".[test]"
     mkdir -p ~/.xschem
-    make          # builds every netlist and layout from source, runs the guard-ring and drain checks and signoff run signoff/pump.toml
+    make          # builds every netlist and layout from source, runs the guard-ring, body-map and drain checks and signoff run signoff/pump.toml
     make test     # runs the tests
 
 `make` writes netlists to build/netlist, layouts to build/gds and the sign-off's reports to

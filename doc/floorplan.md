@@ -1,59 +1,92 @@
 # Floorplan
 
 The pump's capacitors take most of its area, so the floorplan starts from the capacitor array.
-All pump capacitors share one common-centroid array of equal cmim units inside a dummy MIM ring
-(doc/primitives.md), and the switches and their wells sit under it. This note gives the array's
-measured footprint, the stage that is built on it, and what both mean for the 30,000 um2 core of
-the three-stage pump and its bias stage.
+All pump capacitors, the bias stage's included, share one common-centroid array of equal cmim
+units inside a dummy MIM ring (doc/primitives.md). The switches sit in their wells in one row
+under the array, and Metal3 trunks join them to each other and to the capacitors.
+
+![Floorplan of pump_fbb](pump_fbb_floorplan.png)
+
+The picture shows `pump_fbb` as `make` builds it, drawn from build/gds/pump_fbb.gds by
+`PYTHONPATH=. python3 characterise/floorplan/render.py build/gds/pump_fbb.gds doc/pump_fbb_floorplan.png`.
+It shows MIM, TopMetal1, nBuLay, NWell, Activ, Metal2 and Metal3 only.
+
+## The pumps
+
+Both pumps use the same 4 x 7 grid of 1 pF units, 25.8 um square. Each pump capacitor has four
+units (4.01 pF at the typical corner) and each bias capacitor one (1.00 pF). The CKB capacitors
+take the outer rows and the CK capacitors the inner rows, each band in mirrored pairs of cells, so
+that every pump capacitor has its centroid at the centre. The two bias capacitors have one unit
+each, so each takes one cell of a mirrored pair in its band and leaves the other cell a dummy. The
+twin has no bias stage, and its two bias cells are dummies too. Its other units are the same
+capacitors in the same cells.
+
+| part | where |
+|---|---|
+| pump capacitors | U(k) in rows 2 and 3, D(k) in rows 1 and 4, four units each |
+| bias capacitors | C4U at the right end of row 2, C4D at the right end of row 1 |
+| top plates | TopMetal2 tracks along each row, out to one TopMetal1 lane for each capacitor right of the ring, the CK lanes first |
+| bottom plates | Metal4 tracks under each column, down to one Metal3 bus for CK and one for CKB under the ring's bottom strip |
+| wells | one row under rows 1 and 2, from the left: stage-1 NMOS, stage-1 PMOS, stage-2 PMOS, stage-3 NMOS, stage-3 PMOS, stage-2 NMOS, bias PMOS |
+| U(k) trunks | Metal3, above the row, each from its drain tracks to its lane |
+| D(k) and node trunks | Metal3, below the row in a fixed order (D1 to D4, VIN, V1, V2, VOUT, V4), ground lowest over the array's dummy corner |
+| drops | Metal2, from each drain track, source bar and body ring straight up or down to its trunk |
+
+The stage-2 NMOS well comes late in the row because the FBB pump's bias pair shares it (both
+have their bodies on VOUT) and widens it. Every well before it then sits at the same place in
+both pumps, and tests/test_pump.py checks that every gate of the twin lies on a gate of the FBB
+pump and that both draw the same MIM. Each trunk keeps its height in both pumps. The pumps differ
+only in the body wiring, the bias stage, and the two lanes and trunks of the bias stage's nodes.
+
+Each isolated well's n-ring is tied to its body net by the body's drop, which takes a Via1 on both
+rings. The stage-1 PMOS n-well of the FBB pump is on ground, like its guard ring.
 
 ## Measured footprint
 
-Both figures come from the layouts that `make` builds and that `signoff run signoff/pump.toml`
-passes in DRC, LVS and extraction.
+These figures come from `make` on this tree, whose `signoff run signoff/pump.toml` passes DRC, LVS
+and extraction on every cell.
 
-| cell | what is measured | size | area | capacitance | per pF |
-|---|---|---|---|---|---|
-| `caparray_test` | the array cell, with ring, Metal3 buses and TopMetal1 lanes | 93.88 um x 90.15 um | 8,463 um2 | 7.996 pF | 1,058 um2 |
-| `caparray_test` | the top cell with its substrate tap (signoff figure caparray_test.area_um2) | | 8,686 um2 | | |
-| `pump_stage` | the stage (signoff figure pump_stage.area_um2) | 93.88 um x 90.15 um | 8,463 um2 | 7.996 pF | 1,058 um2 |
+| cell | size | area (signoff figure CELL.area_um2) | capacitance in the array | core limit |
+|---|---|---|---|---|
+| `pump_fbb` | 228.32 um x 120.55 um | 27,524 um2 | 26.07 pF | at most 30,000 um2 |
+| `pump_twin` | 221.24 um x 120.55 um | 26,670 um2 | 24.06 pF | |
+| `pump_stage` | 69.08 um x 120.55 um | 8,328 um2 | 8.02 pF | |
+| `caparray_test` | | 8,686 um2 | 7.996 pF | |
 
-The capacitance is the model's at the typical corner, 499.8 fF for each 18.2 um unit, which
-tests/test_array.py compares with a hand calculation and with an ngspice run of the kit's
-cap_cmim charged by a ramp (499.77 fF for one unit and 3.998 pF for m = 8). The units and
-the ring take 7,555 um2 for 5,300 um2 of MIM in the units, so the unit pitch and the ring cost 43 %
-over bare MIM, and the buses and lanes a further 12 %. The stage has exactly the footprint of its array,
-because both wells (42.1 um x 10.4 um together) lie under the array's lower left units.
+`pump_fbb` meets the core_area row with 2,476 um2 to spare. The whole cell is its array, because
+the wells, trunks and lane stacks all lie inside the array's outline. The twin is narrower by the
+two lanes of the bias capacitors.
 
-## What it means for the core
+## Choice of unit
 
-`PYTHONPATH=. python3 characterise/floorplan/array_sizes.py` draws candidate arrays for the pump
-with the same primitive and prints their footprint. Its first row is the array of `caparray_test`
-and `pump_stage`, and its 8,463 um2 agrees with signoff's figure pump_stage.area_um2 for the same
-array. Each pump capacitor is 4 pF, as in the
-architecture's sizing start. The bias stage's two capacitors need two units each, because two
-capacitors of one unit cannot both have their centroid at the centre.
+`PYTHONPATH=. python3 characterise/floorplan/array_sizes.py` draws candidate arrays with the
+same primitive and prints their footprint. With bottom plates sharing a bus for each clock, it
+gives the following.
 
 | array | unit | grid | capacitance | area | per pF |
 |---|---|---|---|---|---|
 | `caparray_test` | 18.2 um (0.5 pF) | 4 x 4 | 7.996 pF | 8,463 um2 | 1,058 um2 |
-| three stages | 18.2 um (0.5 pF) | 12 x 4 | 23.989 pF | 27,864 um2 | 1,162 um2 |
-| three stages | 25.8 um (1 pF) | 6 x 4 | 24.062 pF | 25,030 um2 | 1,040 um2 |
-| three stages and bias stage | 18.2 um (0.5 pF) | 13 x 4 | 25.988 pF | 32,329 um2 | 1,244 um2 |
-| three stages and bias stage | 16.3 um (0.4 pF) | 16 x 4 | 25.673 pF | 33,523 um2 | 1,306 um2 |
-| three stages and bias stage | 12.85 um (0.25 pF) | refused | | | |
+| three stages | 18.2 um (0.5 pF) | 12 x 4 | 23.989 pF | 27,415 um2 | 1,143 um2 |
+| three stages | 25.8 um (1 pF) | 6 x 4 | 24.062 pF | 24,455 um2 | 1,016 um2 |
+| three stages and bias, bias capacitors of 2 units | 18.2 um (0.5 pF) | 13 x 4 | 25.988 pF | 31,566 um2 | 1,215 um2 |
+| three stages and bias, bias capacitors of 1 unit | 18.2 um (0.5 pF) | 13 x 4 | 24.989 pF | 31,566 um2 | 1,263 um2 |
+| three stages and bias, bias capacitors of 1 unit | 16.3 um (0.4 pF) | 16 x 4 | 24.871 pF | 32,810 um2 | 1,319 um2 |
+| three stages and bias, bias capacitors of 1 unit | 12.85 um (0.25 pF) | refused | | | |
+| three stages and bias, bias capacitors of 1 unit | 25.8 um (1 pF) | 7 x 4 | 26.067 pF | 29,788 um2 | 1,143 um2 |
+| three stages and bias, bias capacitors of 1 unit | 25.8 um (1 pF) | 6 x 5 | 26.067 pF | 30,582 um2 | 1,173 um2 |
+| three stages and bias, bias capacitors of 1 unit | 25.8 um (1 pF) | 9 x 3 | 26.067 pF | 30,754 um2 | 1,180 um2 |
 
-Six capacitors cost more per pF than two. A row of 18.2 um units holds four TopMetal2 tracks, so
-the grid grows tall and narrow, and each capacitor's TopMetal1 lane runs the full height beside
-it. The 0.25 pF unit is refused because its rows would need six tracks where three fit.
+Every TopMetal1 lane runs the full height of the grid beside the array, so a tall grid pays for
+its lanes. The study's grids are at most four units wide, because a row of 18.2 um units holds four
+TopMetal2 tracks. A row of 25.8 um units holds six, which lets the pumps take the 4 x 7 grid of
+the same 28 cells at 27,524 um2 against 29,788 um2 for 7 x 4. Of the units tried, only the 1 pF unit keeps 4 pF pump
+capacitors and the bias stage under 30,000 um2.
 
-The three stages alone fit the core at 4 pF, with 2,100 um2 to spare at 0.5 pF units and 5,000 um2
-at 1 pF units. The bias stage does not fit beside them at 4 pF. With 0.5 pF units its two
-capacitors of 1 pF each (2.5 times the paper's 0.4 pF) add a row and take the array to 32,329 um2.
-The sizing study therefore has three ways out, to be weighed against start-up at slow_cold,
-where capacitance matters most. It can lower the pump capacitance, for example to 3.6 pF, or
-take larger units for the pump capacitors and smaller ones for the bias stage, which needs a
-second unit size in the array. It can also route the top plates more densely than one lane for
-each capacitor. Until then the core_area row stays pending.
+The price is the bias stage's size. One unit is the least a capacitor can have, so each bias
+capacitor is 1 pF, a quarter of a pump capacitor, where the paper's was 0.4 pF against 12.3 pF.
+The bias stage's switches are scaled with it to a quarter of the core's (8 um NMOS and 16 um PMOS
+against 30 um and 60 um). The forward-bias study may want a weaker bias stage, and it can narrow
+the switches without touching the array.
 
 ## Switches and wells under the array
 
@@ -71,26 +104,50 @@ and beol/7_3_metalslits.drc, and in the MIM section of the Magic rules.
 | TopMetal1 | no, it is the top plate, and other TopMetal1 keeps 0.6 um from MIM | MIM.e |
 | metal slits | none needed on MIM | Slt.e1 |
 
-`pump_stage` puts both wells, all four switches and their Metal1 to Metal3 wiring under the array,
-and passes DRC. The array keeps Metal3 for its buses under the ring's bottom strip, so switch
-wiring stays clear of that strip. The global density rules (Mn.k, at most 60 % of each metal, and TM1.d, at most
-70 % of TopMetal1) hold over the whole chip and are checked only on finished tiles. Under the array
-Metal5 covers most of the area, which the chip's top level must balance.
+The array keeps Metal3 for its buses under the ring's bottom strip, so the trunks stay above it.
+The global density rules (Mn.k, at most 60 % of each metal, and TM1.d, at most 70 % of TopMetal1)
+hold over the whole chip and are checked only on finished tiles. Under the array Metal5 covers most
+of the area, which the chip's top level must balance.
 
-## Pumped-node parasitics of the stage
+Signoff's DRC on this kit runs the KLayout deck, which has no MIM.i. The first `pump_stage`
+stacked the dummy ring down to Metal1 in the ring's corner with Via4 under 0.81 um from the ring's
+MIM strips, and DRC passed it. The array now brings the dummy net down to Metal2 itself, with its
+Via4 at 0.81 um from the strips, and tests/test_array.py measures the distance on a drawn array.
+We also measured it on the built GDS of every pump cell, with no Via4 closer than 0.81 um to MIM,
+but that measurement is not part of `make`.
 
-The extracted `pump_stage` (build/signoff/pump/netlists/pump_stage.spice from `make`) puts this
-wiring capacitance on the pumped nodes, beside the pump capacitors themselves.
+## Pumped-node parasitics
 
-| node | wiring capacitance | of which to the other pumped node | to GND | to its own clock |
-|---|---|---|---|---|
-| U | 144.1 fF | 62.0 fF | 36.8 fF | 15.6 fF |
-| D | 137.3 fF | 62.0 fF | 32.1 fF | 15.4 fF |
+`python3 characterise/floorplan/node_capacitance.py build/signoff/pump/netlists/pump_fbb.spice --cell pump_fbb`
+sums the extracted wiring capacitance on each pumped node after `make`, split by how the net at
+the other end swings. U nodes swing with CK and D nodes with CKB. A capacitor to a node of the
+same phase carries no charge over a cycle, one to a steady node or to ground carries the swing,
+and one to the other phase carries twice the swing. The load column counts them so, as the steady
+and ground capacitance plus twice the antiphase capacitance.
 
-Most of the coupling between U and D is the array's own: `caparray_test` alone gives 53.8 fF
-between its two top plates, from side-by-side TopMetal1 plates and the TopMetal2 tracks that cross
-units of the other capacitor. U and D swing in antiphase, so this coupling loads each node about
-twice its value. U carries 6.8 fF more than D. Its Metal3 trunk is longer and passes other
-neighbours than D's, and we have not split the difference further.
-The start-up study must carry these figures, at about 3.6 us of start-up at slow_cold for each
-20 fF on a pumped node (design review finding 13).
+| node | in phase | antiphase | GND | steady | total | load |
+|---|---|---|---|---|---|---|
+| U1 | 82.3 fF | 20.8 fF | 33.8 fF | 19.4 fF | 156.4 fF | 94.8 fF |
+| D1 | 82.7 fF | 23.0 fF | 39.1 fF | 18.8 fF | 163.7 fF | 104.0 fF |
+| U2 | 99.6 fF | 17.1 fF | 15.2 fF | 22.6 fF | 154.6 fF | 72.1 fF |
+| D2 | 101.8 fF | 16.7 fF | 22.2 fF | 21.5 fF | 162.1 fF | 77.0 fF |
+| U3 | 86.0 fF | 17.7 fF | 27.6 fF | 22.6 fF | 153.9 fF | 85.6 fF |
+| D3 | 84.7 fF | 16.1 fF | 35.3 fF | 21.5 fF | 157.6 fF | 89.0 fF |
+| U4 | 25.9 fF | 10.5 fF | 10.2 fF | 7.2 fF | 53.9 fF | 38.5 fF |
+| D4 | 22.1 fF | 6.6 fF | 12.8 fF | 7.3 fF | 48.8 fF | 33.2 fF |
+
+The twin's figures lie within 20 fF of these (72 fF to 108 fF of load on its six nodes).
+
+The bands halve this load. The first layout of the pumps (commit d638738) mixed U and D units in
+every row, as the common-centroid assignment gives without bands. Its TopMetal2 tracks then ran
+over units of the other phase and beside tracks of the other phase, and the same script gave 36 fF
+to 65 fF of antiphase capacitance and 126 fF to 181 fF of load on the six pump nodes. With the
+bands, no row holds both phases, and the two phases meet only across two row gaps and between
+the lanes of U4 and D1.
+
+The start-up study must carry these figures. Design review finding 13 puts about 3.6 us of
+start-up at slow_cold on each 20 fF on every pumped node, so 72 fF to 104 fF of load is worth
+13 us to 19 us by that measure, against a schematic-level 42.5 us and a limit of 50 us. The
+startup row is therefore in doubt until the start-up bench runs on the extracted pump, and its
+pending row says so. The rest of the load is mostly the Metal3 trunks, which run from the wells
+at the left to the lanes at the right, up to 200 um long.

@@ -1,8 +1,9 @@
 # Primitives
 
 Each primitive draws one cell with `klayout.db` and returns it with its terminals, each a metal
-box with a net name. A device's body is a terminal like its drain, so a layout script can group
-devices by body net and draw one well for each.
+box with a net name and a role (drain, source, gate, body, ring, guard, top, bottom or dummy). A
+device's body is a terminal like its drain, so a layout script can group devices by body net and
+draw one well for each.
 
 ## Device
 
@@ -16,15 +17,15 @@ and draws the rest around it.
 | drain | Metal2 | a bar across the middle, on a Via1 pad on every drain strip |
 | body | Metal1 | a contacted tap column at each end, p+ for NMOS and n+ in the NWell for PMOS |
 
-The PCell takes w as the total width and ng as the number of fingers. Before drawing, the
+The PCell takes w as the total width and ng as the number of fingers. The straps centre their
+pads on each finger, so a finger must be an even number of 5 nm grid steps wide. Before drawing, the
 primitive refuses any parameter that the PCell would draw broken or that the model would not
 hold, and names the parameter and the limit.
 
 | parameter | limit | from |
 |---|---|---|
 | l | 0.13 um to 10 um, on the 5 nm grid | nmos_minL, nmos_maxL (pmos alike) |
-| finger width w/ng | 0.15 um to 10 um, on the 5 nm grid | nmos_minW, nmos_maxW |
-| finger width under 0.3 um | a multiple of 10 nm | the PCell draws no contacts otherwise |
+| finger width w/ng | 0.15 um to 10 um, a multiple of 10 nm | nmos_minW, nmos_maxW, and the PCell draws no contacts on a finger under 0.3 um otherwise |
 | finger width | at least 0.3 um | room for the drain strap's Via1 pad, our own limit |
 | ng | 1 to 100 | nmos_maxNG |
 
@@ -43,7 +44,8 @@ p-well isolated by nBuLay. From the inside out it draws these rings.
 The n-ring follows the kit's isolbox PCell: its inner 0.65 um lies on nBuLay, which nmosi.d asks
 to be at least 0.62 um. nmosi.b asks 1.24 um of nBuLay around any diffusion in the isolated
 p-well, and that sets the 0.60 um between body tap and n-ring. Body, ring and guard are the
-terminals `body`, `ring` and `guard`, each its own net.
+terminals `body`, `ring` and `guard`. The ring may share the body's net, and the guard's net must
+differ from both.
 
 Each device keeps its end taps inside the well, so every NMOS diffusion has a contacted p+ tap
 within 0.27 um. A pair has no end taps, and the body tap ring lies within 1.5 um of its diffusion.
@@ -109,8 +111,10 @@ source, one body, and each gate on the other's drain.
 `obelo.wells.n_well` places PMOS devices and pairs with the same body net in a row inside one
 n-well. A contacted n+ tie ring 0.30 um wide runs 0.30 um outside the devices, the NWell encloses
 it by 0.24 um (NW.e), and a contacted p+ guard ring 0.30 um wide runs 0.30 um outside the NWell
-(NW.f). The tie ring is the terminal `body` and the guard ring the terminal `guard`.
-`obelo.wells.isolated_well` takes pairs as well as devices.
+(NW.f). The tie ring is the terminal `body` and the guard ring the terminal `guard`, and the two
+may share a net, as the FBB pump's stage-1 n-well on ground does. `obelo.wells.isolated_well`
+takes pairs as well as devices. `obelo.place.wells` draws one well for each body net and kind of a
+netlist's devices, since one net may be the body of an isolated well and of an n-well at once.
 
 ### xpair_test
 
@@ -146,19 +150,27 @@ each one capacitor of m units, and refuses units of different sizes.
 Units are assigned in pairs that mirror each other through the grid's centre, so every
 capacitor's centroid is the centre. The pairs are taken nearest the centre first, and each goes to
 the capacitor with the fewest units beside it, then to the one furthest behind its share. Two
-capacitors of equal count come out as a checkerboard. A capacitor with an odd count takes the
-centre cell, which only an odd grid has, and only one capacitor can. Cells left over become dummy
-units on the dummy net. Without a given shape, the squarest grid that routes is taken, with its
-sides at most 4 to 1.
+capacitors of equal count come out as a checkerboard. Capacitors with odd counts are taken in
+pairs after the even units, and each pair shares one mirrored pair of cells, so that the two sit
+off the centre by equal and opposite steps. Where their number is odd, the first takes the centre
+cell, which only an odd grid has. Cells left over become dummy units on the dummy net. Without a
+given shape, the squarest grid that routes is taken, with its sides at most 4 to 1.
+
+An array may also be given bands, its bottom-plate nets from the outside in. Each band takes
+mirrored pairs of whole rows from the outside in until its units fit, and its capacitors are
+assigned as above within those rows. A lone odd capacitor in a band takes one cell of a mirrored
+pair and leaves the other cell a dummy. The pumps band their capacitors by clock, so that each row
+holds one phase only (doc/floorplan.md).
 
 | parameter | limit | from |
 |---|---|---|
 | unit w and l | at least 1.14 um, on the 5 nm grid | MIM.a |
 | unit area | 1.3 um2 to 5,625 um2 | MIM.f, MIM.g |
 | ring width | at least 1.14 um, each strip under 5,625 um2 | MIM.a, MIM.g |
-| nets | a top and a bottom net for each capacitor, none shared, none the dummy net | our own |
+| nets | a top and a bottom net for each capacitor, top nets not shared, no net both a top and a bottom, none the dummy net | our own |
 
-For 18.2 um units the pitch is 20.0 um across columns and 20.45 um across rows. Across columns
+For 18.2 um units the pitch is 20.0 um across columns and 20.45 um across rows, and for 25.8 um
+units it is 27.6 um and 28.05 um. Across columns
 the MIM-to-MIM gap of 1.8 um is twice MIM.c plus the 0.6 um space of wide Metal5. Across rows each
 unit's Metal5 reaches 1.05 um below its MIM, because Via4 must keep 0.81 um from MIM. That rule,
 MIM.i, is in the kit's Magic rules and not in its KLayout decks, so the array holds it by
@@ -166,9 +178,12 @@ construction and tests/test_array.py measures it.
 
 | plate | route | terminal |
 |---|---|---|
-| bottom (Metal5) | Via4 below each unit to a Metal4 track under its column, one track for each capacitor in that column, down to a Metal3 bus under the ring's bottom strip | the Metal3 bus, along the foot of the array |
+| bottom (Metal5) | Via4 below each unit to a Metal4 track under its column, one track for each bottom-plate net in that column, down to one Metal3 bus for each bottom-plate net under the ring's bottom strip | the Metal3 bus, along the foot of the array |
 | top (TopMetal1) | TopVia2 to a TopMetal2 track along its row, one track for each capacitor in that row, out to a TopMetal1 lane right of the ring | the foot of the lane |
-| dummy ring | four MIM strips 2 um wide at the units' gap, one Metal5 ring and one TopMetal1 ring, shorted by TopVia1 in the corners | the lower left corner |
+| dummy ring | four MIM strips 2 um wide at the units' gap, one Metal5 ring and one TopMetal1 ring, shorted by TopVia1 in the corners | Metal2 in the lower left corner, stacked down with its Via4 0.81 um from the strips |
+
+Capacitors are grouped by bottom-plate net, in the order their nets first appear, for their
+TopMetal2 tracks and their lanes. Neighbouring tracks and lanes then tend to swing in phase.
 
 A row holds as many TopMetal2 tracks as fit over a unit at a 4 um pitch, which is four for an
 18.2 um unit, and a grid whose rows need more is refused with the row named. The dummy ring has
@@ -185,10 +200,52 @@ schematic shows each as one cap_cmim with m = 8. The footprint is in doc/floorpl
 
 One doubler stage: the NMOS pair MN1/MN2 in an isolated well on BN with its n-ring on ISO, the
 PMOS pair MP1/MP2 in an n-well on BP, and the pump capacitors C1 (U to CK) and C2 (D to CKB) in
-one array, with the top plates on the pumped nodes and the Metal5 bottom plates on the clocks.
-Both wells lie under the array's lower left units. Metal3 trunks take U above the wells and D below
-them to the capacitors' TopMetal1 lanes, with Via2 down to each pair's drain tracks. The dummy
-ring is tied to the guard rings on GND. U and D are labelled on the NMOS pair's drain tracks.
+one array of the pumps' 1 pF unit, four units each, with the top plates on the pumped nodes and the
+Metal5 bottom plates on the clocks. Both wells lie under the array's lower left units. Metal3
+trunks take U above the wells and D below them to the capacitors' TopMetal1 lanes, with Via2 down
+to each pair's drain tracks. The dummy ring is tied to the guard rings on GND. U and D are
+labelled on the NMOS pair's drain tracks.
+
+## Pumps
+
+`pump_fbb` and `pump_twin` are drawn by `obelo.pump.build` from their netlists, on the floorplan
+of doc/floorplan.md. Each stage k is a cross-coupled NMOS pair from V(k-1) to U(k) and D(k), a
+PMOS pair from there to V(k), and the capacitors C(k)U from U(k) to CK and C(k)D from D(k) to
+CKB. VIN is V0 and VOUT is V3.
+
+| cell | stages | bodies | capacitors |
+|---|---|---|---|
+| `pump_fbb` | three, and the bias stage from VOUT to V4 (8 um NMOS and 16 um PMOS, ng = 4) | the paper's map in design/body_map.txt | 4 units of 1 pF, and 1 unit for each bias capacitor |
+| `pump_twin` | three | each on its own source | 4 units of 1 pF |
+
+The switches of stages 1 to 3 are 30 um NMOS and 60 um PMOS, ng = 12, l = 0.13 um. One well is drawn
+for each body net and kind, each isolated well with its n-ring on its body net.
+
+| port | meaning |
+|---|---|
+| VIN | input rail, V0 |
+| CK, CKB | clocks, on the bottom plates |
+| VOUT | output, V3 |
+| GND | substrate, guard rings and the dummy ring |
+
+V1, V2, every U(k) and D(k), and in `pump_fbb` V4, U4 and D4 are labelled on their Metal3 trunks
+so that a bench can probe them in the extracted netlist. Both pumps pass DRC, LVS and extraction
+in `signoff run signoff/pump.toml`, and the drain check holds their pairs.
+
+## Body-map check
+
+`python3 -m obelo.checks.body_map NETLIST ...` runs in `make` on the schematic netlists of both
+pumps. The map is one table, design/body_map.txt, which gives each switch's body net by cell,
+kind and stage. A switch belongs to stage k when its drain or source is U(k) or D(k), so the check
+reads the stage from the netlist and never from instance names. It reports a switch whose body
+differs from its row, a switch with no stage or on two stages, a switch without a row, a row
+without a switch, and any device that is neither a known MOSFET nor a cap_cmim. A missing or
+garbled netlist or map, a netlist with an `.include` line, and a cell without rows fail with
+exit 2.
+
+The check holds bodies, not the number of devices, so a pair with one device deleted passes it.
+A bias-stage switch wired to U2 would count as a stage-2 switch, whose body is VOUT too, and pass.
+LVS does not see either, since both would be in the schematic.
 
 ## Guard-ring check
 
