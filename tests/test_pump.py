@@ -63,3 +63,10 @@ def test_twin_keeps_the_placement_of_the_fbb_pump(kit, layouts):
 def test_fbb_pump_fits_the_core(layouts):
     box = layouts["pump_fbb"].top_cell().dbbox()
     assert box.width() * box.height() <= 30000
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_via4_keeps_mim_i_from_every_mim(kit, layouts, cell):
+    vias = region(kit, layouts[cell], "Via4")
+    assert vias.count() > 0
+    assert vias.separation_check(region(kit, layouts[cell], "MIM"), 810).count() == 0

@@ -112,9 +112,9 @@ of the area, which the chip's top level must balance.
 Signoff's DRC on this kit runs the KLayout deck, which has no MIM.i. The first `pump_stage`
 stacked the dummy ring down to Metal1 in the ring's corner with Via4 under 0.81 um from the ring's
 MIM strips, and DRC passed it. The array now brings the dummy net down to Metal2 itself, with its
-Via4 at 0.81 um from the strips, and tests/test_array.py measures the distance on a drawn array.
-We also measured it on the built GDS of every pump cell, with no Via4 closer than 0.81 um to MIM,
-but that measurement is not part of `make`.
+Via4 at 0.81 um from the strips. tests/test_array.py measures the distance on a drawn array, and
+tests/test_pump.py on both pumps as their layout scripts draw them. The same measurement, run once
+on a copy of `pump_fbb` with the old corner stack drawn in, found 16 edge pairs under 0.81 um.
 
 ## Pumped-node parasitics
 
@@ -123,7 +123,8 @@ sums the extracted wiring capacitance on each pumped node after `make`, split by
 the other end swings. U nodes swing with CK and D nodes with CKB. A capacitor to a node of the
 same phase carries no charge over a cycle, one to a steady node or to ground carries the swing,
 and one to the other phase carries twice the swing. The load column counts them so, as the steady
-and ground capacitance plus twice the antiphase capacitance.
+and ground capacitance plus twice the antiphase capacitance. Its sum over every capacitor of the
+cell, 1,302.86 fF for `pump_fbb`, equals signoff's figure pump_fbb.wiring_fF of the same run.
 
 | node | in phase | antiphase | GND | steady | total | load |
 |---|---|---|---|---|---|---|
