@@ -9,7 +9,7 @@ import klayout.db as db
 from .array import MODEL, capacitor_array, from_netlist
 from .kit import KitError, load_kit
 from .netlist import read_netlist
-from .place import label_ports, new_layout, wells
+from .place import join, label_ports, new_layout, wells
 from .shapes import Drawing, Terminal, nm, snap
 
 GUARD = "GND"
@@ -66,10 +66,7 @@ def build(cell, netlist_path, gds_path):
         x += box.width() + nm(kit.rule("NBL_c"))
 
     # guard rings joined along their foot, one drop to the ground trunk
-    bar = draw.box("Metal1", db.Box(min(t.box.left for t in guards), bottom, max(t.box.right for t in guards),
-                                    bottom + max(t.box.height() for t in guards)))
-    for guard in guards:
-        draw.box("Metal1", db.Box(guard.box.left, bottom, guard.box.right, guard.box.top))
+    bar = join(kit, top, guards, GUARD)
     drops.append(_Drop(GUARD, bar.left + DROP_PITCH, bar, down=True, via=True))
 
     # trunks
