@@ -192,14 +192,6 @@ class _Plan:
     spec: ArraySpec
     grid: list
     names: list
-
-    @property
-    def bottoms(self):
-        """The bottom-plate nets in bus order."""
-        return list(dict.fromkeys(self.spec.nets[name][1] for name in self.names))
-
-    def bottom(self, name):
-        return None if name is None else self.spec.nets[name][1]
     unit_top: db.Box
     pitch_x: int
     pitch_y: int
@@ -218,6 +210,14 @@ class _Plan:
     @property
     def columns(self):
         return len(self.grid[0])
+
+    @property
+    def bottoms(self):
+        """The bottom-plate nets in bus order."""
+        return list(dict.fromkeys(self.spec.nets[name][1] for name in self.names))
+
+    def bottom(self, name):
+        return None if name is None else self.spec.nets[name][1]
 
 
 def check(kit, spec):
@@ -260,7 +260,9 @@ def check(kit, spec):
             raise ParameterError(f"capacitors {tops[top]} and {name} share the top-plate net {top}")
         tops[top] = name
         bottoms.setdefault(bottom, name)
-    for net in set(tops) & set(bottoms):
+    shared = sorted(set(tops) & set(bottoms))
+    if shared:
+        net = shared[0]
         raise ParameterError(f"the net {net} is the top plate of {tops[net]} and the bottom plate of {bottoms[net]}")
     # Group the capacitors by bottom net, so that neighbouring top-plate tracks and lanes swing in phase.
     names = sorted(names, key=lambda name: list(bottoms).index(spec.nets[name][1]))
