@@ -105,10 +105,11 @@ def build(cell, netlist_path, gds_path):
 
 
 class _Drop:
-    """A vertical Metal2 wire from a terminal to its net's trunk."""
+    """A vertical Metal2 wire from a terminal to its net's trunk. A drop without its own wire is only the Via1
+    where another drop of its net crosses the terminal."""
 
-    def __init__(self, net, x, box, down, via):
-        self.net, self.x, self.box, self.down, self.via = net, snap(x), box, down, via
+    def __init__(self, net, x, box, down, via, wire=True):
+        self.net, self.x, self.box, self.down, self.via, self.wire = net, snap(x), box, down, via, wire
 
 
 def _slot(cell, item):
@@ -146,7 +147,7 @@ def _drops(terminals):
             if ring.net != body.net:
                 drops.append(_Drop(ring.net, ring.box.left + DROP_PITCH // 2, ring.box, down=True, via=True))
             else:
-                drops.append(_Drop(ring.net, body.box.left + DROP_PITCH, ring.box, down=True, via=True))
+                drops.append(_Drop(ring.net, body.box.left + DROP_PITCH, ring.box, down=True, via=True, wire=False))
     return drops
 
 
@@ -201,6 +202,8 @@ def _draw_drop(draw, drop, level):
         draw.box("Metal1", pad)
         draw.vias(pad)
         start = pad
+        if not drop.wire:
+            return
     else:
         start = db.Box(drop.x - half, box.bottom, drop.x + half, box.top)
     if drop.down:
