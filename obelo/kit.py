@@ -2,7 +2,9 @@
 
 import json
 import os
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
@@ -91,8 +93,16 @@ def _library(root):
 
     library = db.Library.library_by_name(LIBRARY_NAME)
     if library is None:
-        # The kit's PCell code imports pya, which the klayout package provides.
-        import sg13g2_pycell_lib  # noqa: F401
+        # The kit's PCell code imports pya, which the klayout package provides. It also writes preprocessed
+        # modules to fixed names in the temporary folder and deletes them, so that two processes loading it at
+        # once break each other. Give the import a folder of its own.
+        private = tempfile.mkdtemp(prefix="obelo-kit-")
+        shared, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
+            shutil.rmtree(private, ignore_errors=True)
 
         library = db.Library.library_by_name(LIBRARY_NAME)
     if library is None:

@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from obelo.kit import KitError, kit_root, load_kit
@@ -35,3 +40,17 @@ def test_unknown_layer_and_rule_stop():
         kit.layer("Metal9")
     with pytest.raises(KitError, match="no rule"):
         kit.rule("XYZ_a")
+
+
+def test_loading_the_kit_leaves_the_shared_temporary_folder_alone(tmp_path):
+    # The kit's PCell code writes via_stack_code_pre.py to the temporary folder and deletes it. Another process's
+    # file of that name must survive a fresh load, or two builds side by side break each other.
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    other = shared / "via_stack_code_pre.py"
+    other.write_text("# another process's file\n")
+    environment = dict(os.environ, TMPDIR=str(shared), PYTHONPATH=str(Path(__file__).resolve().parents[1]))
+    subprocess.run([sys.executable, "-c", "from obelo.kit import load_kit; load_kit()"], env=environment,
+                   check=True, timeout=300)
+    assert other.read_text() == "# another process's file\n"
+    assert sorted(path.name for path in shared.iterdir()) == ["via_stack_code_pre.py"]
