@@ -361,3 +361,14 @@ C {iopin.sym} 1560 -260 0 0 {name=p2 lab=CK sim_pinnumber=2}
 C {iopin.sym} 1560 -220 0 0 {name=p3 lab=CKB sim_pinnumber=3}
 C {iopin.sym} 1560 -180 0 0 {name=p4 lab=VOUT sim_pinnumber=4}
 C {iopin.sym} 1560 -140 0 0 {name=p5 lab=GND sim_pinnumber=5}
+C {iopin.sym} 1560 -100 0 0 {name=p6 lab=V1 sim_pinnumber=6}
+C {iopin.sym} 1560 -60 0 0 {name=p7 lab=V2 sim_pinnumber=7}
+C {iopin.sym} 1560 -20 0 0 {name=p8 lab=V4 sim_pinnumber=8}
+C {iopin.sym} 1560 20 0 0 {name=p9 lab=U1 sim_pinnumber=9}
+C {iopin.sym} 1560 60 0 0 {name=p10 lab=D1 sim_pinnumber=10}
+C {iopin.sym} 1560 100 0 0 {name=p11 lab=U2 sim_pinnumber=11}
+C {iopin.sym} 1560 140 0 0 {name=p12 lab=D2 sim_pinnumber=12}
+C {iopin.sym} 1560 180 0 0 {name=p13 lab=U3 sim_pinnumber=13}
+C {iopin.sym} 1560 220 0 0 {name=p14 lab=D3 sim_pinnumber=14}
+C {iopin.sym} 1560 260 0 0 {name=p15 lab=U4 sim_pinnumber=15}
+C {iopin.sym} 1560 300 0 0 {name=p16 lab=D4 sim_pinnumber=16}
