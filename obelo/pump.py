@@ -26,6 +26,9 @@ PUMPED = re.compile(r"[UD](\d+)$")
 # dummy corner.
 BELOW = ["D1", "D2", "D3", "D4", "VIN", "V1", "V2", "VOUT", "V4"]
 ABOVE = ["U1", "U2", "U3", "U4"]
+# Trunks of nets that do not swing with a clock. They run under the bottom row of capacitors, whose Metal5 plates
+# carry CKB alone, so a Metal4 shield on ground lies between them.
+STEADY = ["VIN", "V1", "V2", "VOUT", "V4"]
 ROW_LEFT = 6000
 TRUNK_WIDTH = 1000
 TRUNK_SPACE = 1000
@@ -76,6 +79,7 @@ def build(cell, netlist_path, gds_path):
     lanes = {terminal.net: terminal.box for terminal in array_terminals if terminal.role == "top"}
     corner = next(terminal.box for terminal in array_terminals if terminal.role == "dummy")
     labels = []
+    boxes = {}
     for net, level in trunks.items():
         xs = [drop.x for drop in drops if drop.net == net]
         left, right = min(xs) - DROP_WIDTH, max(xs) + DROP_WIDTH
@@ -86,8 +90,9 @@ def build(cell, netlist_path, gds_path):
             draw.stack(db.Box(lane.left, middle - LANE_STACK // 2, lane.right, middle + LANE_STACK // 2),
                        "Metal3", "TopMetal1")
         if net == GUARD:
-            left = corner.left
-        trunk = draw.box("Metal3", db.Box(left, level, right, level + TRUNK_WIDTH))
+            # Run ground under the whole bottom row, so that every piece of the shield above it is tied.
+            left, right = corner.left, max(right, array.cell.bbox().right)
+        trunk = boxes[net] = draw.box("Metal3", db.Box(left, level, right, level + TRUNK_WIDTH))
         labels.append(Terminal(net, "Metal3", trunk))
     missing = sorted(set(lanes) - set(trunks))
     if missing:
@@ -99,9 +104,34 @@ def build(cell, netlist_path, gds_path):
     for drop in drops:
         _draw_drop(draw, drop, trunks[drop.net])
 
+    _shield(draw, top, array.cell.bbox(), trunks, boxes[GUARD])
+
     label_ports(kit, top, list(schematic.ports) + [net for net in trunks if net not in schematic.ports],
                 labels + array_terminals)
     layout.write(gds_path)
+
+
+def _shield(draw, top, array_box, trunks, ground):
+    """Cover the steady trunks with Metal4 on ground between the array's Metal4 tracks, and tie it to the ground
+    trunk. Without it the steady nets couple to CKB five times as much as to CK, and each CKB edge kicks V1, V2 and
+    V4 so that the pump delivers 8 % more charge in the CK half than in the CKB half."""
+    kit = draw.kit
+    space, width = nm(kit.rule("Mn_f")), nm(kit.rule("Mn_a"))
+    steady = [trunks[net] for net in STEADY if net in trunks]
+    band = db.Region(db.Box(array_box.left, trunks[GUARD], array_box.right, max(steady) + TRUNK_WIDTH))
+    tracks = db.Region(top.begin_shapes_rec(top.layout().layer(*kit.layer("Metal4"))))
+    shield = (band - tracks.sized(space)).merged()
+    shield = shield.sized(-(width // 2 + DROP_WIDTH)).sized(width // 2 + DROP_WIDTH) & band
+    draw.region("Metal4", shield)
+
+    size, cut_space, enclosure = nm(kit.rule("Vn_a")), nm(kit.rule("Vn_b1")), nm(kit.rule("Vn_c1"))
+    tied = 0
+    for polygon in (shield & db.Region(ground)).each():
+        overlap = polygon.bbox()
+        if polygon.is_box() and overlap.width() > size + 2 * enclosure:
+            tied += draw.cuts("Via3", overlap, size, cut_space, enclosure)
+    if not tied:
+        raise KitError(f"{top.name}: the Metal4 shield over the steady trunks reaches the ground trunk nowhere")
 
 
 class _Drop:
