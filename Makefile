@@ -9,17 +9,34 @@ PUMP_CELLS := pump_fbb pump_twin
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard obelo/*.py)
+BENCHES := load gain startup phase
+# well bipolars of each pump, a subcircuit under the pump's own ports
+BIPOLARS := $(PUMP_CELLS:%=build/bench/%_wells.spice)
+BENCH_DECKS := $(BENCHES:%=build/bench/%.spice)
 
-.PHONY: all netlists gds checks signoff test clean
+.PHONY: all install netlists gds benches checks signoff test clean
 .DELETE_ON_ERROR:
 
-all: signoff
+all: install signoff
+
+# The Python packages that the library, the checks and the tests import
+install: build/installed
+build/installed: pyproject.toml
+	$(PYTHON) -m pip install -q --disable-pip-version-check ".[test]"
+	@mkdir -p $(@D)
+	@touch $@
 
 netlists: $(NETLISTS)
 
 gds: $(LAYOUTS)
 
+benches: $(BENCH_DECKS) $(BIPOLARS)
+
 include design/netlist.mk
+
+build/bench/%_wells.spice: build/netlist/%.spice design/body_map.txt obelo/junctions.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m obelo.junctions $< --bipolars $@
 
 build/gds/%.gds: layout/%.py build/netlist/%.spice $(LIBRARY)
 	@mkdir -p $(@D)
@@ -33,10 +50,10 @@ checks: $(LAYOUTS) $(NETLISTS)
 		$(PYTHON) -m obelo.checks.drains build/netlist/$$cell.spice build/extracted/$$cell.spice --cell $$cell || exit 1; \
 	done
 
-signoff: netlists gds checks
+signoff: netlists gds benches checks
 	signoff run signoff/pump.toml
 
-test:
+test: build/installed
 	$(PYTHON) -m pytest -q
 
 clean:

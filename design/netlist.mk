@@ -15,3 +15,15 @@ build/netlist/%.spice: design/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ >&2 || { echo "$< places a symbol xschem cannot find" >&2; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $*\( \|$$\)' $@ || { echo "$@ does not define .subckt $*" >&2; rm -f $@; exit 1; }
+
+# Benches are top levels, and find the pumps' symbols in design/ and the well bipolars' in benches/.
+build/bench/%.spice: benches/%.sch $(wildcard design/*.sym design/*.sch benches/*.sym)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@rm -f $@
+	@rm -rf build/xschem/bench_$*
+	@mkdir -p $(@D) build/xschem/bench_$*/.xschem
+	HOME=$(abspath build/xschem/bench_$*) PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/design:$(CURDIR)/benches \
+		xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 0; set undo_type memory' -o $(@D) $< </dev/null \
+		|| { rm -f $@; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ >&2 || { echo "$< places a symbol xschem cannot find" >&2; rm -f $@; exit 1; }

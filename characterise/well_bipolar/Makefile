@@ -1,4 +1,4 @@
 RUN ?= /tmp/characterise-well-bipolar
-LOCAL := wells.inc
+LOCAL := wells.inc ../../benches/well_bipolar.lib
 
 include ../decks.mk

@@ -1,8 +1,6 @@
 * VOUT held at 0.9 V, typical, NPN beta 20 and pnpMPA
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
-* Zero the card's emitter capacitance, which the PMOS junction in PSP already carries.
-.param sgp_mpa_cje=0
 .param beta=20
 .include wells.inc
 .include pump.inc

@@ -11,7 +11,7 @@ xmos 0 0 0 bodymos sg13_lv_nmos w=30u l=0.13u ng=10
 * card with the same n+ area (as plus ad), collector current only
 vnpn body base 0
 vcollector body collector 0
-qcard collector base 0 npn_well area=12.3
+xcard collector base 0 well_npn area=12.3 beta={beta}
 
 .control
 foreach celsius -40 27

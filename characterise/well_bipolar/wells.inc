@@ -1,11 +1,8 @@
 * parasitic bipolars of the pump's wells
-* Set beta in the deck before this file is read.
 
-* vertical NPN of an isolated p-well, area in um2 of n+ emitter
-* IS is beta times the bottom saturation current density of the kit's lv NMOS junction
-* (idsatrbot 6.3087e-8 A/m2 at trj 21 C). EG 1.15 makes the card follow the PSP junction
-* within 10 % above 0.75 V at -40 C and 27 C (junction.cir).
-.model npn_well npn is={beta*6.3087e-20} bf={beta} nf=1 br=1 tnom=21 xti=3 eg=1.15
+* The NPN card well_npn and the pnpMPA setting come from benches/well_bipolar.lib, which the
+* benches read too. Set beta in the deck before this file is read.
+.include well_bipolar.lib
 
 * One NPN for each n+ node of a well, with base and collector on the well's body net.
 * Emitter areas are the as and ad that the kit's sg13_lv_nmos computes for the pump devices,
@@ -14,27 +11,27 @@
 
 * stage 1 NMOS well on v2
 vnpn1 v2 n1 0
-qn1s n1 n1 v0 npn_well area=13.2
-qn1u n1 n1 u1 npn_well area=5.7
-qn1d n1 n1 d1 npn_well area=5.7
+xn1s n1 n1 v0 well_npn area=13.2 beta={beta}
+xn1u n1 n1 u1 well_npn area=5.7 beta={beta}
+xn1d n1 n1 d1 well_npn area=5.7 beta={beta}
 
 * stage 2 NMOS well on v3
 vnpn2 v3 n2 0
-qn2s n2 n2 v1 npn_well area=13.2
-qn2u n2 n2 u2 npn_well area=5.7
-qn2d n2 n2 d2 npn_well area=5.7
+xn2s n2 n2 v1 well_npn area=13.2 beta={beta}
+xn2u n2 n2 u2 well_npn area=5.7 beta={beta}
+xn2d n2 n2 d2 well_npn area=5.7 beta={beta}
 
 * stage 3 NMOS well on v4
 vnpn3 v4 n3 0
-qn3s n3 n3 v2 npn_well area=13.2
-qn3u n3 n3 u3 npn_well area=5.7
-qn3d n3 n3 d3 npn_well area=5.7
+xn3s n3 n3 v2 well_npn area=13.2 beta={beta}
+xn3u n3 n3 u3 well_npn area=5.7 beta={beta}
+xn3d n3 n3 d3 well_npn area=5.7 beta={beta}
 
 * bias stage NMOS well on v3
 vnpn4 v3 n4 0
-qn4s n4 n4 v3 npn_well area=2.04
-qn4u n4 n4 u4 npn_well area=1.02
-qn4d n4 n4 d4 npn_well area=1.02
+xn4s n4 n4 v3 well_npn area=2.04 beta={beta}
+xn4u n4 n4 u4 well_npn area=1.02 beta={beta}
+xn4d n4 n4 d4 well_npn area=1.02 beta={beta}
 .ends
 
 * One pnpMPA for each p+ node of an n-well, base on the well's body net, collector on the

@@ -27,22 +27,22 @@ which holds every row, cell and fault not met or not built yet.
 
 On a fresh machine, from the project's root:
 
-    python3 -m pip install ".[test]"
-    mkdir -p ~/.xschem
-    make          # builds every netlist and layout from source, runs the guard-ring, body-map and drain checks and signoff run signoff/pump.toml
+    make          # installs the Python packages, builds every netlist, layout and bench deck from source, runs the guard-ring, body-map and drain checks and signoff run signoff/pump.toml
     make test     # runs the tests
 
-`make` writes netlists to build/netlist, layouts to build/gds and the sign-off's reports to
-build/signoff/pump. CI runs `.ci/run`, which installs what it uses, runs both and prints
+`make` writes netlists to build/netlist, layouts to build/gds, bench decks to build/bench and the
+sign-off's reports to build/signoff/pump. A whole `make` takes about half an hour on two cores,
+most of it in the benches. CI runs `.ci/run`, which installs what it uses, runs both and prints
 `signoff/pending`.
 
 ## Layout
 
 | folder | holds |
 |---|---|
-| obelo/ | the library: kit access, device, cross-coupled pair, wells, capacitor array, netlist reader, checks |
+| obelo/ | the library: kit access, device, cross-coupled pair, wells, capacitor array, netlist reader, checks, the benches' junctions and measurements |
 | design/ | xschem schematics of the cells |
 | layout/ | one layout script per cell, which reads the cell's netlist |
+| benches/ | xschem benches of the specification's rows, and the well bipolar cards |
 | signoff/ | `pump.toml`, the specification `pump.limits.toml` and the pending list |
 | characterise/ | studies outside the sign-off configuration |
 | doc/ | design notes and the design review table |
