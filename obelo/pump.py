@@ -112,9 +112,9 @@ def build(cell, netlist_path, gds_path):
 
 
 def _shield(draw, top, array_box, trunks, ground):
-    """Cover the steady trunks with Metal4 on ground between the array's Metal4 tracks, and tie it to the ground
-    trunk. Without it the steady nets couple to CKB five times as much as to CK, and each CKB edge kicks V1, V2 and
-    V4 so that the pump delivers 8 % more charge in the CK half than in the CKB half."""
+    """Cover the steady trunks with Metal4 on ground between the array's Metal4 tracks, and tie each piece to the
+    ground trunk. Without it the steady nets couple three to seven times as much to CKB as to CK, and each CKB edge
+    kicks V1, V2 and V4 so that the pump delivers 8.3 % more charge in the CK half than in the CKB half."""
     kit = draw.kit
     space, width = nm(kit.rule("Mn_f")), nm(kit.rule("Mn_a"))
     steady = [trunks[net] for net in STEADY if net in trunks]
@@ -125,13 +125,13 @@ def _shield(draw, top, array_box, trunks, ground):
     draw.region("Metal4", shield)
 
     size, cut_space, enclosure = nm(kit.rule("Vn_a")), nm(kit.rule("Vn_b1")), nm(kit.rule("Vn_c1"))
-    tied = 0
-    for polygon in (shield & db.Region(ground)).each():
-        overlap = polygon.bbox()
-        if polygon.is_box() and overlap.width() > size + 2 * enclosure:
-            tied += draw.cuts("Via3", overlap, size, cut_space, enclosure)
-    if not tied:
-        raise KitError(f"{top.name}: the Metal4 shield over the steady trunks reaches the ground trunk nowhere")
+    for piece in shield.each():
+        feet = [polygon for polygon in (db.Region(piece) & db.Region(ground)).each()
+                if polygon.is_box() and polygon.bbox().width() >= size + 2 * enclosure]
+        if not feet:
+            raise KitError(f"{top.name}: the shield piece at {piece.bbox()} does not reach the ground trunk")
+        for foot in feet:
+            draw.cuts("Via3", foot.bbox(), size, cut_space, enclosure)
 
 
 class _Drop:

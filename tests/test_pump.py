@@ -70,3 +70,35 @@ def test_via4_keeps_mim_i_from_every_mim(kit, layouts, cell):
     vias = region(kit, layouts[cell], "Via4")
     assert vias.count() > 0
     assert vias.separation_check(region(kit, layouts[cell], "MIM"), 810).count() == 0
+
+
+def trunk(kit, layout, net):
+    """The top cell's Metal3 box that carries the net's label."""
+    top = layout.top_cell()
+    texts = [shape.text for shape in top.shapes(layout.layer(*kit.layer("Metal3.text"))).each()
+             if shape.is_text() and shape.text_string == net]
+    boxes = [shape.box for shape in top.shapes(layout.layer(*kit.layer("Metal3"))).each()
+             if shape.is_box() and any(shape.box.contains(text.trans.disp.to_p()) for text in texts)]
+    assert len(boxes) == 1, (net, boxes)
+    return boxes[0]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_steady_trunks_lie_under_the_grounded_shield(kit, layouts, cell):
+    layout = layouts[cell]
+    top = layout.top_cell()
+    shield = db.Region(top.shapes(layout.layer(*kit.layer("Metal4"))))
+    ground = trunk(kit, layout, "GND")
+    vias = db.Region(top.shapes(layout.layer(*kit.layer("Via3"))))
+
+    # every shield piece stands on the ground trunk
+    pieces = [piece for piece in shield.merged().each() if piece.bbox().bottom <= ground.top]
+    assert pieces
+    for piece in pieces:
+        assert not (vias & db.Region(piece) & db.Region(ground)).is_empty(), piece
+
+    # the gaps are only the spacing around the array's Metal4 tracks
+    for net in ("VIN", "V1", "V2", "VOUT", "V4") if cell == "pump_fbb" else ("VIN", "V1", "V2", "VOUT"):
+        box = trunk(kit, layout, net)
+        covered = (db.Region(box) & region(kit, layout, "Metal4")).area()
+        assert covered >= 0.85 * box.area(), net
