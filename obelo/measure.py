@@ -239,11 +239,12 @@ def window(wave, start, stop):
 
 def measure(bench, wave, options):
     figures = []
+    start, stop = last_cycles(wave, options.cycles) if bench != "startup" else (wave.time[0], wave.time[-1])
     if bench in ("load", "startup", "gain"):
         # The gain bench forces VOUT to 0.9 V from its first step, so only its settled cycles are a state of the
         # pump.
         found = pump_junctions(options.netlist, options.map)
-        judged = window(wave, *last_cycles(wave, options.cycles)) if bench == "gain" else wave
+        judged = window(wave, start, stop) if bench == "gain" else wave
         bias, junction, when = forward_bias(judged, found)
         print(f"* largest forward bias at {when * 1e6:.3f} us: {junction.name}")
         if judged is not wave:
@@ -252,20 +253,17 @@ def measure(bench, wave, options):
         figures.append(("forward_v", bias))
 
     if bench == "load":
-        start, stop = last_cycles(wave, options.cycles)
         figures.append(("vout", average(wave.time, wave["vout"], start, stop)))
         figures.append(("iload_ua", 1e6 * average(wave.time, wave["i(vsense)"], start, stop)))
         figures.append(("efficiency_pct", efficiency_pct(wave, "vout", "vsense",
                                                          [("vin", "vin"), ("ck", "vck"), ("ckb", "vckb")],
                                                          start, stop)))
     elif bench == "gain":
-        start, stop = last_cycles(wave, options.cycles)
         ratio, fbb, twin = current_ratio(wave, "vfbb", "vtwin", start, stop)
         figures += [("ratio", ratio), ("fbb_ua", fbb * 1e6), ("twin_ua", twin * 1e6)]
     elif bench == "startup":
         figures.append(("time_us", 1e6 * first_rise(wave.time, wave["vout"], options.level)))
     elif bench == "phase":
-        start, stop = last_cycles(wave, options.cycles)
         first, second = phase_charges(wave, "vpump", start, stop)
         figures += [("mismatch_pct", mismatch_pct(first, second)), ("charge_ck_fc", first * 1e15),
                     ("charge_ckb_fc", second * 1e15)]
