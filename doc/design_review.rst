@@ -5,9 +5,10 @@ The first release plan was read for three kinds of failure: ordinary operation, 
 changes, and budgets. Cases 1 to 10 were worked with a schematic-level rebuild of the pump (ideal
 capacitors, the kit's PSP models) and an ideal-switch model. Cases 11 and 12 came from a second
 reading of the plan and were simulated with the decks in characterise/restart and
-characterise/well_bipolar. This table keeps each case, how severe
-it is, what the plan does about it, and the test or run that covers it. A run that belongs to a
-later part of the plan is named as not built yet.
+characterise/well_bipolar. This table keeps each case, how severe it is, what the plan does about
+it, and the run that now covers it. A run that belongs to a later part of the plan is named as not
+built yet. The bench figures come from ``signoff run signoff/pump.toml`` on the extracted pumps
+(doc/benches.md).
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +28,9 @@ later part of the plan is named as not built yet.
      - A sizing study sweeps switch width against capacitance at fast_hot and slow_cold together
        and scores fbb_gain, vout_1u and startup at each point. If no point holds all three, the
        gain row is carried out of reach with the bound above and three recorded attempts.
-     - The sizing sweep in characterise/ and the gain bench (both not built yet). The fbb_gain
-       row stays on the pending list meanwhile.
+     - The gain bench in every sign-off run. At fast_hot it gives 1.020 (12.73 uA against
+       12.48 uA), at typical 1.739 and at slow_cold 6.98. The fbb_gain row stays on the pending
+       list, and the sizing sweep in characterise/ is not built yet.
    * - 2
      - Six 4 pF capacitors on a common-centroid grid with a ring of full-size dummy units take
        about 27,600 um2 of the 30,000 um2 core, because MIM.c encloses each unit in 0.6 um of
@@ -54,7 +56,8 @@ later part of the plan is named as not built yet.
      - Blocks a requirement.
      - Rival maps are studied in characterise/, outside ``signoff/pump.toml``. The CI time table
        is redone from the first timed extracted runs.
-     - The time of each step, which ``.ci/run`` prints.
+     - The time of each step, which ``.ci/run`` prints, and the CI time table in doc/benches.md,
+       redone from the first timed runs of the benches on the extracted pumps.
    * - 5
      - About 0.2 pF of gate, overlap and junction load on each of the six pumped nodes draws about
        1.9 uW from the clocks against 1.6 uW of ideal input, which holds efficiency near 40 % at
@@ -62,7 +65,9 @@ later part of the plan is named as not built yet.
      - Degrades a figure (a stretch row).
      - The row stays a stretch at its target. The datasheet states the estimate, and the sizing
        study records efficiency at every point.
-     - The efficiency row and the sizing sweep (both not built yet).
+     - The efficiency row of the load bench in every sign-off run, a stretch that gates nothing. It
+       gives 13.9 % at typical, 6.0 % at fast_hot and 0.56 % at slow_cold, where the pump does not
+       start into its load. The sizing sweep is not built yet.
    * - 6
      - At ss and -40 C, started from rest with the 1 uA sink on, VOUT fell below ground, the
        stage-2 NMOS well (body and ring on VOUT) was reverse-biased and the pump stayed dead.
@@ -70,10 +75,10 @@ later part of the plan is named as not built yet.
        sink was an ideal source. A load that conducts only above ground left it at 14 mV, and the
        pump stayed dead all the same (case 11).
      - Blocks a requirement.
-     - The load bench switches the sink on once VOUT passes 0.8 V, as a load held off by
-       power-good would be, and the datasheet says so. The two from-rest cases stay in
-       characterise/ as listed misses and enter the sizing study.
-     - The load bench and the two from-rest cases (not built yet).
+     - Finding 11 gives the fix. No bench switches its load on, and the load bench starts from
+       rest with a load of kit devices that conducts only above ground.
+     - The load bench at slow_cold in every sign-off run, where VOUT stays at 13 mV, and the
+       decks in characterise/restart.
    * - 7
      - A three-stage ring of 1 um LV inverters on the 0.4 V rail ran at 0.52 MHz at ss and -40 C,
        32 MHz at typical and 259 MHz at ff and 85 C. At 0.5 MHz the pump took 87 us to start
@@ -89,9 +94,10 @@ later part of the plan is named as not built yet.
      - Minor.
      - The planted fault halves a stage-1 capacitor. A bias-stage capacitor error is caught by
        LVS alone, and this table says so.
-     - The fault cap_halved_layout in ``signoff/pump.toml``, which LVS of ``pump_fbb`` catches in
-       every sign-off run. The fault that halves the capacitor in schematic and layout comes with
-       the phase bench (not built yet).
+     - Two faults in every sign-off run. cap_halved halves C1U in the schematic and so in the
+       layout, and the mismatch row catches it at 147 % to 156 % over its 40 samples, against
+       1.7 % to 7.2 % without it. cap_halved_layout halves it in the layout only, and LVS of
+       ``pump_fbb`` catches it.
    * - 9
      - Netgen merges parallel MIM units by area and by perimeter, each to 1 %. One 4 pF device in
        the schematic against 16 units in the layout fails on perimeter.
@@ -107,9 +113,12 @@ later part of the plan is named as not built yet.
      - ``pump_fbb`` is built as specified. The three forward-bias rows are carried out of reach
        with this analysis and three recorded attempts, and the vertical bipolars that the models
        leave out are estimated with pnpMPA and a hand calculation.
-     - The three forward-bias rows in every sign-off run and the forward-bias study (not built
-       yet). The rows stay on the pending list meanwhile. ``pump_fbb`` is laid out with the
-       paper's map, which the body-map check in ``make`` holds to design/body_map.txt.
+     - The three forward-bias rows in every sign-off run, over every junction that obelo.junctions
+       derives from the netlist. The largest are 0.760 V in the load bench at typical, 0.692 V
+       in the settled gain bench at fast_hot and 0.764 V in the start-up bench at slow_cold. The
+       rows stay on the pending list, and the forward-bias study is not built yet. ``pump_fbb``
+       is laid out with the paper's map, which the body-map check in ``make`` holds to
+       design/body_map.txt.
 
    * - 11
      - The load bench switches its sink on only once VOUT passes 0.8 V, so vout_1u can pass on a
@@ -121,8 +130,9 @@ later part of the plan is named as not built yet.
        conducts only above ground, and vout_1u stays pending until the pump starts into it. If no
        sizing achieves that, ``pump_fbb`` gets a transistor-level load switch with undervoltage
        release.
-     - characterise/restart, and the load bench (not built yet), whose rules doc/benches.md
-       holds. The vout_1u row stays on the pending list.
+     - The load bench in every sign-off run, with the NMOS mirror on VOUT from the first step.
+       VOUT stays at 13 mV at slow_cold and reaches 1.309 V at typical and 1.093 V at fast_hot.
+       The vout_1u row stays on the pending list until the load switch is in ``pump_fbb``.
    * - 12
      - The models leave out the vertical NPN of each isolated well (n+ emitter, p-well base,
        nBuLay collector on the body net) and the PNP of each n-well. With an NPN gain of 20 the
@@ -131,10 +141,12 @@ later part of the plan is named as not built yet.
      - Degrades a figure.
      - The load, gain and start-up decks carry NPN and PNP estimates at the labelled nodes, and a
        row counts as met only at the high-gain estimate.
-     - characterise/well_bipolar, and the load, gain and start-up benches (not built yet), whose
-       rules doc/benches.md holds.
+     - The load, gain and start-up benches in every sign-off run, which carry an NPN or a pnpMPA
+       on every diffusion net of every well of both pumps at beta 20, derived from the netlists
+       by obelo.junctions (doc/benches.md). characterise/well_bipolar reads the same cards.
 
 Two concerns came without numbers. An ABBA pair whose end diffusions both belong to one device
 loads U and D unequally, so the plan asks for equal drain diffusion in the extracted netlist of
-each pair. The FBB current figures leave out the vertical bipolars of forward-biased wells, which
-case 10's estimate takes in.
+each pair, and the drain check in ``make`` holds every pair of both pumps to it. The FBB current
+figures left out the vertical bipolars of forward-biased wells, which the benches now carry
+(case 12).

@@ -14,8 +14,8 @@ The specification is `signoff/pump.limits.toml`, and the design notes are in doc
 | tool | used for |
 |---|---|
 | the ihp-sg13g2 kit under `$PDK_ROOT` | PCells, layer table, rules, models, xschem symbols |
-| Python 3.11 with `klayout` | the library and the layout scripts |
-| xschem | netlists of the schematics in design/ |
+| Python 3.11 with `klayout` and `numpy` | the library, the layout scripts and the benches' measurements |
+| xschem | netlists of the schematics in design/ and the benches in benches/ |
 | `signoff` | DRC, LVS, extraction, the specification's benches and the planted faults |
 | Magic, Netgen, KLayout, ngspice | called by `signoff` |
 
@@ -31,9 +31,9 @@ On a fresh machine, from the project's root:
     make test     # runs the tests
 
 `make` writes netlists to build/netlist, layouts to build/gds, bench decks to build/bench and the
-sign-off's reports to build/signoff/pump. A whole `make` takes about half an hour on two cores,
-most of it in the benches. CI runs `.ci/run`, which installs what it uses, runs both and prints
-`signoff/pending`.
+sign-off's reports to build/signoff/pump. CI runs `.ci/run`, which installs what it uses, runs
+both and prints `signoff/pending`. On two cores it took 34 minutes, most of it in the benches and
+the faults (doc/benches.md).
 
 ## Layout
 

@@ -29,7 +29,8 @@ capacitors in the same cells.
 | bottom plates | Metal4 tracks under each column, down to one Metal3 bus for CK and one for CKB under the ring's bottom strip |
 | wells | one row under rows 1 and 2, from the left: stage-1 NMOS, stage-1 PMOS, stage-2 PMOS, stage-3 NMOS, stage-3 PMOS, stage-2 NMOS, bias PMOS |
 | U(k) trunks | Metal3, above the row, each from its drain tracks to its lane |
-| D(k) and node trunks | Metal3, below the row in a fixed order (D1 to D4, VIN, V1, V2, VOUT, V4), ground lowest over the array's dummy corner |
+| D(k) and node trunks | Metal3, below the row in a fixed order (D1 to D4, VIN, V1, V2, VOUT, V4), ground lowest over the array's dummy corner and on under the whole bottom row |
+| shield | Metal4 on ground over the ground trunk and the trunks of VIN, V1, V2, VOUT and V4, between the array's Metal4 tracks, with Via3 to the ground trunk |
 | drops | Metal2, from each drain track, source bar and body ring straight up or down to its trunk |
 
 The stage-2 NMOS well comes late in the row because the FBB pump's bias pair shares it (both
@@ -40,6 +41,26 @@ only in the body wiring, the bias stage, and the two lanes and trunks of the bia
 
 Each isolated well's n-ring is tied to its body net by the body's drop, which takes a Via1 on both
 rings. The stage-1 PMOS n-well of the FBB pump is on ground, like its guard ring.
+
+## Shield over the steady trunks
+
+The trunks below the row run under the bottom row of capacitors, whose Metal5 plates all carry
+CKB. For the D trunks that coupling is in phase and helps. For the steady nets it is not. Each CKB
+edge kicked V1, V2 and V4, and the pump delivered 8.3 % more charge into VOUT in the CK half than
+in the CKB half, against 0.02 % for the schematic (doc/benches.md). A Metal4 plate on ground now
+lies over the ground trunk and the five steady trunks, in the spaces between the array's Metal4
+tracks, and Via3 ties each piece to the ground trunk, which runs under the whole bottom row for
+that. The plates keep 0.6 um from the tracks, as M4.f asks of metal wider than 5 um, and pieces
+narrower than 1 um are left out.
+
+| coupling in the extracted `pump_fbb` | without the shield | with it |
+|---|---|---|
+| CKB to VIN, V1, V2, VOUT, V4 | 3.7, 6.7, 6.4, 5.1, 6.6 fF | 2.4, 3.0, 3.1, 3.0, 2.9 fF |
+| CK to the same | 0.5, 1.3, 1.3, 1.1, 2.3 fF | 0.4, 1.1, 0.9, 1.0, 1.1 fF |
+| half-phase mismatch at typical, nominal pump | 8.3 % | 3.75 % (400 steps a cycle) |
+
+The shield adds 168 fF of capacitance from the steady nets to ground, which carries no charge over
+a cycle. The pumped nodes gain under 2 fF each.
 
 ## Measured footprint
 
@@ -124,20 +145,20 @@ the other end swings. U nodes swing with CK and D nodes with CKB. A capacitor to
 same phase carries no charge over a cycle, one to a steady node or to ground carries the swing,
 and one to the other phase carries twice the swing. The load column counts them so, as the steady
 and ground capacitance plus twice the antiphase capacitance. Its sum over every capacitor of the
-cell, 1,302.86 fF for `pump_fbb`, equals signoff's figure pump_fbb.wiring_fF of the same run.
+cell, 1,471.34 fF for `pump_fbb`, equals signoff's figure pump_fbb.wiring_fF of the same run.
 
 | node | in phase | antiphase | GND | steady | total | load |
 |---|---|---|---|---|---|---|
-| U1 | 82.3 fF | 20.8 fF | 33.8 fF | 19.4 fF | 156.4 fF | 94.8 fF |
-| D1 | 82.7 fF | 23.0 fF | 39.1 fF | 18.8 fF | 163.7 fF | 104.0 fF |
-| U2 | 99.6 fF | 17.1 fF | 15.2 fF | 22.6 fF | 154.6 fF | 72.1 fF |
-| D2 | 101.8 fF | 16.7 fF | 22.2 fF | 21.5 fF | 162.1 fF | 77.0 fF |
-| U3 | 86.0 fF | 17.7 fF | 27.6 fF | 22.6 fF | 153.9 fF | 85.6 fF |
-| D3 | 84.7 fF | 16.1 fF | 35.3 fF | 21.5 fF | 157.6 fF | 89.0 fF |
-| U4 | 25.9 fF | 10.5 fF | 10.2 fF | 7.2 fF | 53.9 fF | 38.5 fF |
-| D4 | 22.1 fF | 6.6 fF | 12.8 fF | 7.3 fF | 48.8 fF | 33.2 fF |
+| U1 | 82.3 fF | 20.8 fF | 34.4 fF | 19.4 fF | 156.9 fF | 95.4 fF |
+| D1 | 82.7 fF | 23.0 fF | 40.2 fF | 18.8 fF | 164.8 fF | 105.1 fF |
+| U2 | 99.6 fF | 17.1 fF | 15.9 fF | 22.6 fF | 155.3 fF | 72.8 fF |
+| D2 | 101.8 fF | 16.6 fF | 23.3 fF | 21.4 fF | 163.2 fF | 78.1 fF |
+| U3 | 86.0 fF | 17.7 fF | 28.3 fF | 22.6 fF | 154.6 fF | 86.3 fF |
+| D3 | 84.5 fF | 16.1 fF | 36.6 fF | 21.5 fF | 158.7 fF | 90.3 fF |
+| U4 | 25.9 fF | 10.5 fF | 10.9 fF | 7.2 fF | 54.6 fF | 39.2 fF |
+| D4 | 21.5 fF | 6.5 fF | 15.1 fF | 7.3 fF | 50.4 fF | 35.4 fF |
 
-The twin's figures lie within 20 fF of these (72 fF to 108 fF of load on its six nodes).
+The twin's six nodes carry 77 fF to 106 fF of load.
 
 The bands halve this load. The first layout of the pumps (commit d638738) mixed U and D units in
 every row, as the common-centroid assignment gives without bands. Its TopMetal2 tracks then ran
@@ -146,9 +167,9 @@ to 65 fF of antiphase capacitance and 126 fF to 181 fF of load on the six pump n
 bands, no row holds both phases, and the two phases meet only across two row gaps and between
 the lanes of U4 and D1.
 
-The start-up study must carry these figures. Design review finding 13 puts about 3.6 us of
-start-up at slow_cold on each 20 fF on every pumped node, so 72 fF to 104 fF of load is worth
-13 us to 19 us by that measure, against a schematic-level 42.5 us and a limit of 50 us. The
-startup row is therefore in doubt until the start-up bench runs on the extracted pump, and its
-pending row says so. The rest of the load is mostly the Metal3 trunks, which run from the wells
-at the left to the lanes at the right, up to 200 um long.
+The start-up bench now carries these figures. On the extracted `pump_fbb` with the well bipolars
+it reaches 0.8 V at slow_cold in 61.0 us, against a schematic-level 42.5 us and the limit of
+50 us (doc/benches.md). Design review finding 13 puts about 3.6 us of start-up at slow_cold on each
+20 fF on every pumped node, so 72 fF to 105 fF of load accounts for 13 us to 19 us of that. The
+rest of the load is mostly the Metal3 trunks, which run from the wells at the left to the lanes at
+the right, up to 200 um long.

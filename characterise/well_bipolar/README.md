@@ -16,8 +16,9 @@ capacitors are acceptable because this is a study and no signed-off block.
 
 Each isolated NMOS well holds a vertical NPN. The n+ sources and drains are the emitter, the p-well
 the base and the nBuLay the collector. The body tap and the ring put base and collector on the
-well's body net. The kit has no model for it, so `wells.inc` estimates one card for each n+ node of
-a well.
+well's body net. The kit has no model for it, so we estimate one card, `well_npn` in
+benches/well_bipolar.lib, which the sign-off benches read too. `wells.inc` places one for each n+
+node of a well of this deck's pump.
 
 | parameter | value | source |
 |---|---|---|
@@ -44,9 +45,11 @@ Each n-well holding PMOS forms a vertical PNP with the substrate as collector. W
 pnpMPA (`.lib cornerHBT.lib hbt_typ`) on each p+ node, with base on the well's body net. Emitter
 areas are the as and ad of sg13_lv_pmos (24.6 um2 on the stage output and 11.4 um2 on each pumped
 node, bias stage 4.08 um2 and 1.14 um2), and collector areas keep the kit's default ratio of 6.67.
-The decks zero the card's emitter capacitance (`sgp_mpa_cje`), because the PMOS junction in PSP
-already carries it. Left in, that capacitance alone cuts the held current at slow_cold from 1.586 uA
-to 1.49 uA (delete the line from `hold_slow_beta20.cir`).
+benches/well_bipolar.lib zeroes the card's emitter capacitance (`sgp_mpa_cje`), because the PMOS
+junction in PSP already carries it. Left in, that capacitance alone cut the held current at
+slow_cold from 1.586 uA to 1.49 uA, when the decks still set the parameter themselves. The decks
+gave the same 1.586 uA and 8.9 nA of stage-3 NPN current with the card read from
+benches/well_bipolar.lib (`make hold_slow_beta20`).
 
 | deck suffix | bipolars |
 |---|---|
