@@ -41,6 +41,32 @@ class DeviceSpec:
         return MODELS[self.kind]
 
 
+@dataclass(frozen=True)
+class ChainSpec:
+    """Fingers of one diffusion in series, gates tied. The strips between the fingers carry no metal of ours, so
+    that each finger's drain is the next one's source, and only the two end strips are terminals."""
+    kind: str
+    w: float
+    l: float
+    fingers: int
+    names: tuple = ("M1", "M2")
+    ends: tuple = ("A", "B")
+    gate: str = "G"
+    body: str = "B"
+
+    @property
+    def name(self):
+        return f"{self.names[0]}_{self.names[-1]}"
+
+    @property
+    def finger_width(self):
+        return self.w
+
+    def whole(self):
+        """The PCell device that draws the chain: all fingers in one diffusion."""
+        return DeviceSpec(self.kind, round(self.w * self.fingers, 6), self.l, self.fingers, self.name)
+
+
 def kit_limits(kit, kind):
     params = kit.params
 
@@ -147,10 +173,12 @@ def device(kit, layout, spec, taps=True):
     via_endcap = nm(kit.rule("V1_c1"))
     pad = via + 2 * via_endcap
     middle = (active.bottom + active.top) // 2
+    # On a narrow finger the strip and its pad hold less Metal1 than M1.d asks, so the pad grows in height.
+    tall = max(pad, GRID * 2 * -(-round(kit.rule("M1_d") * 1e6) // (pad * GRID * 2)))
     for strip in drains:
         centre = (strip.left + strip.right) // 2
+        draw.box("Metal1", db.Box(centre - pad // 2, middle - tall // 2, centre - pad // 2 + pad, middle + tall // 2))
         box = db.Box(centre - pad // 2, middle - pad // 2, centre - pad // 2 + pad, middle - pad // 2 + pad)
-        draw.box("Metal1", box)
         draw.vias(box)
     left = (drains[0].left + drains[0].right) // 2 - pad // 2
     right = (drains[-1].left + drains[-1].right) // 2 - pad // 2 + pad
@@ -181,3 +209,59 @@ def _end_taps(kit, draw, spec, active, bottom, top):
         well = nm(kit.rule("NW_e"))
         draw.box("NWell", db.Box(columns[0].left - well, bottom - well, columns[1].right + well, top + well))
     return terminals
+
+
+def chain(kit, layout, spec):
+    """Draw fingers in series. The terminals are the gate bar (Metal1) above the fingers, a bar under each end strip
+    (Metal1) and the two end taps on the body (Metal1)."""
+    if spec.fingers < 2:
+        raise ParameterError(f"a chain of {spec.fingers} finger is a device, not a chain")
+    whole = spec.whole()
+    check(kit, whole)
+    cell = layout.create_cell(f"{spec.kind}_{spec.name}")
+    core = pcell(kit, layout, whole)
+    cell.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+    draw = Drawing(kit, cell)
+
+    active = merged_boxes(kit, core, "Activ")
+    if len(active) != 1:
+        raise KitError(f"the {spec.kind} PCell drew {len(active)} diffusions, not one")
+    active = active[0]
+    gates = merged_boxes(kit, core, "GatPoly")
+    strips = merged_boxes(kit, core, "Metal1")
+    if len(gates) != spec.fingers or len(strips) != spec.fingers + 1:
+        raise KitError(f"the {spec.kind} PCell drew {len(gates)} gates and {len(strips)} strips for {spec.fingers} fingers")
+    space_m1 = nm(kit.rule("M1_b"))
+    cont = nm(kit.rule("Cnt_a"))
+    poly_over_cont = nm(kit.rule("Cnt_d"))
+    endcap = nm(kit.rule("M1_c1"))
+
+    # gate bar
+    gate_bottom = active.top + space_m1
+    gate_top = gate_bottom + cont + 2 * endcap
+    centres = [(gate.left + gate.right) // 2 for gate in gates]
+    for centre in centres:
+        draw.box("Cont", db.Box(centre - cont // 2, gate_bottom + endcap, centre + cont // 2, gate_bottom + endcap + cont))
+    poly_reach = cont // 2 + poly_over_cont
+    draw.box("GatPoly", db.Box(centres[0] - poly_reach, gate_bottom + endcap - poly_over_cont,
+                               centres[-1] + poly_reach, gate_bottom + endcap + cont + poly_over_cont))
+    for gate in gates:
+        draw.box("GatPoly", db.Box(gate.left, gate.top - 10, gate.right, gate_bottom + endcap))
+    gate_bar = draw.box("Metal1", db.Box(centres[0] - cont // 2 - endcap, gate_bottom,
+                                         centres[-1] + cont // 2 + endcap, gate_top))
+
+    # end bars, and stubs that give each inner strip the least Metal1 area (M1.d)
+    bar_top = active.bottom - space_m1
+    least = kit.rule("M1_d") * 1e6
+    for strip in strips[1:-1]:
+        height = -(-round(least / strip.width()) // 10) * 10
+        if strip.height() < height:
+            draw.box("Metal1", db.Box(strip.left, strip.top - height, strip.right, strip.top))
+    terminals = [Terminal(spec.gate, "Metal1", gate_bar, "gate")]
+    for strip, net in ((strips[0], spec.ends[0]), (strips[-1], spec.ends[1])):
+        bar = draw.box("Metal1", db.Box(strip.left, bar_top - cont - 2 * endcap, strip.right, bar_top))
+        draw.box("Metal1", db.Box(strip.left, bar_top - 10, strip.right, strip.bottom + 10))
+        terminals.append(Terminal(net, "Metal1", bar, "end"))
+    terminals += _end_taps(kit, draw, DeviceSpec(spec.kind, spec.w, spec.l, 1, spec.name, body=spec.body), active,
+                           bar_top - cont - 2 * endcap, gate_top)
+    return Primitive(cell, terminals)

@@ -2,7 +2,8 @@
 
 The layout draws one well for each kind and body net (obelo.place.wells). An NMOS well is an isolated p-well whose
 n-ring and nBuLay sit on the body net, and a PMOS well is an n-well on its body net. Both lie in the substrate on
-the guard net. The benches take the list of junctions for forward bias and the well bipolars from here."""
+the guard net. The load switch's NMOS have their bodies on the guard net and sit in the substrate itself. The
+benches take the list of junctions for forward bias and the well bipolars from here."""
 
 import argparse
 import sys
@@ -32,11 +33,20 @@ class Well:
     body: str
     stages: tuple
     diffusion: dict
+    block: str = ""
+    inner: tuple = ()
 
     @property
     def name(self):
+        if self.block and self.in_substrate():
+            return f"{self.block} nmos in the substrate"
+        if self.block:
+            return f"{self.block} {self.kind} well on {self.body}"
         stages = "+".join(str(stage) for stage in self.stages)
         return f"stage-{stages} {self.kind} well on {self.body}"
+
+    def in_substrate(self, substrate=GUARD):
+        return self.kind == "nmos" and self.body == substrate
 
 
 @dataclass(frozen=True)
@@ -65,27 +75,35 @@ def diffusion(instance):
 
 
 def wells(netlist_path, cell=None, map_path=MAP):
-    """The wells of a pump with the diffusion area on each net, after the netlist has passed the body-map check."""
+    """The wells of a pump with the diffusion area on each net, after the netlist has passed the body-map check.
+    The devices of a block such as the load switch form wells of their own. Their inner nets lie between the
+    block's supplies, no bench probes them, and they are listed apart from the diffusion that the junctions take."""
     netlist_path = Path(netlist_path)
     cell = cell or netlist_path.stem
     findings, _ = check(netlist_path, read_map(map_path))
     if findings:
         raise JunctionError(f"{netlist_path}: the bodies differ from {map_path}: {findings[0]}")
 
-    subcircuit = read_netlist(netlist_path).subcircuit(cell)
+    subcircuit = read_netlist(netlist_path).flat(cell)
+    # a cell that the map holds by its own name, such as the load switch alone, is its own block
+    own = cell if any(row.stage == cell for row in read_map(map_path).values()) else ""
     found = []
     for body, instances in subcircuit.by_body().items():
         for kind in ("nmos", "pmos"):
-            members = [instance for instance in instances if instance.kind == kind]
-            if not members:
-                continue
-            areas = {}
-            for instance in members:
-                source, drain = diffusion(instance)
-                for net, area in ((instance.terminals["s"], source), (instance.terminals["d"], drain)):
-                    areas[net] = areas.get(net, 0.0) + area
-            stages = tuple(sorted({stage_of(instance)[0] for instance in members}))
-            found.append(Well(kind, body, stages, {net: round(area, 4) for net, area in areas.items()}))
+            for block in dict.fromkeys(instance.block or own for instance in instances):
+                members = [instance for instance in instances if instance.kind == kind
+                           and (instance.block or own) == block]
+                if not members:
+                    continue
+                areas = {}
+                for instance in members:
+                    source, drain = diffusion(instance)
+                    for net, area in ((instance.terminals["s"], source), (instance.terminals["d"], drain)):
+                        areas[net] = areas.get(net, 0.0) + area
+                inner = tuple(sorted(net for net in areas if "." in net))
+                kept = {net: round(area, 4) for net, area in areas.items() if net not in inner}
+                stages = () if block else tuple(sorted({stage_of(instance)[0] for instance in members}))
+                found.append(Well(kind, body, stages, kept, block, inner))
     return found
 
 
@@ -93,7 +111,11 @@ def junctions(found, substrate=GUARD):
     """Every body, well and ring junction of the wells, anode on the p side."""
     result = []
     for well in found:
-        if well.kind == "nmos":
+        if well.in_substrate(substrate):
+            for net in well.diffusion:
+                if net != substrate:
+                    result.append(Junction(substrate, net, f"{well.name}, substrate over n+ {net}"))
+        elif well.kind == "nmos":
             for net in well.diffusion:
                 result.append(Junction(well.body, net, f"{well.name}, p-well over n+ {net}"))
             result.append(Junction(well.body, well.body, f"{well.name}, p-well over its n-ring"))
@@ -108,7 +130,8 @@ def junctions(found, substrate=GUARD):
 def bipolars(cell, ports, found, substrate=GUARD):
     """A subcircuit with the vertical bipolar of each diffusion net of each well, under the pump's own port list.
     An NPN in an isolated well has its collector and base on the body net, and a PNP in an n-well its base on the
-    body net and its collector on the substrate. Nets on the body itself carry no junction and get no device."""
+    body net and its collector on the substrate. Nets on the body itself carry no junction and get no device, and
+    NMOS in the substrate have no buried collector, so they get none either."""
     missing = sorted({net for well in found for net in (well.body, *well.diffusion) if net not in ports}
                      | ({substrate} - set(ports)))
     if missing:
@@ -117,6 +140,8 @@ def bipolars(cell, ports, found, substrate=GUARD):
     lines = [f"* Well bipolars of {cell}, written by python3 -m obelo.junctions from its schematic netlist",
              f".subckt {cell}_wells {' '.join(ports)} beta=20"]
     for well in found:
+        if well.in_substrate(substrate):
+            continue
         lines.append(f"* {well.name}")
         for net, area in well.diffusion.items():
             if net == well.body:

@@ -34,6 +34,7 @@ class Instance:
     terminals: dict
     params: dict
     line: int
+    block: str = ""
 
     @property
     def kind(self):
@@ -98,6 +99,39 @@ class Netlist:
                                "Netlist the schematic with top_is_subckt set", self.path, first.line)
         known = ", ".join(self.subcircuits) or "none"
         raise NetlistError(f"there is no .subckt {name} (subcircuits: {known})", self.path)
+
+    def flat(self, name):
+        """The subcircuit with every instance of another subcircuit of this netlist expanded in its place. An
+        expanded device keeps the name of the block that holds it, and takes its instance's name as a prefix of its
+        own name and of its inner nets (XSW.XM1, XSW.NET)."""
+        top = self.subcircuit(name)
+        return Subcircuit(top.name, top.ports, self._expand(top, {}, "", [top.name]))
+
+    def _expand(self, subcircuit, nets, prefix, path):
+        found = []
+        for instance in subcircuit.instances:
+            inner = self._defined(instance.model)
+            if inner is None:
+                nodes = tuple(nets.get(node, prefix + node) for node in instance.nodes)
+                terminals = {key: nets.get(node, prefix + node) for key, node in instance.terminals.items()}
+                block = subcircuit.name if prefix else ""
+                found.append(Instance(prefix + instance.name, instance.model, nodes, terminals, instance.params,
+                                      instance.line, block))
+                continue
+            if inner.name.lower() in (entry.lower() for entry in path):
+                raise NetlistError(f"{instance.name} places {inner.name} inside itself", self.path, instance.line)
+            if len(instance.nodes) != len(inner.ports):
+                raise NetlistError(f"{instance.name} has {len(instance.nodes)} nodes, and {inner.name} takes "
+                                   f"{len(inner.ports)} ({' '.join(inner.ports)})", self.path, instance.line)
+            mapping = {port: nets.get(node, prefix + node) for port, node in zip(inner.ports, instance.nodes)}
+            found += self._expand(inner, mapping, f"{prefix}{instance.name}.", path + [inner.name])
+        return found
+
+    def _defined(self, model):
+        for key, subcircuit in self.subcircuits.items():
+            if key.lower() == model.lower():
+                return subcircuit
+        return None
 
 
 def read_netlist(path):

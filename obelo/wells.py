@@ -3,7 +3,7 @@ Each well has a contacted body tie ring and an outer p+ guard ring."""
 
 import klayout.db as db
 
-from .device import DeviceSpec, ParameterError, device
+from .device import ChainSpec, DeviceSpec, ParameterError, chain, device
 from .pair import PairSpec, pair
 from .shapes import Drawing, Primitive, Terminal, nm, row, snap_up
 
@@ -80,12 +80,30 @@ def n_well(kit, layout, specs, body, guard, name="nwell"):
     return Primitive(cell, terminals)
 
 
+def substrate_row(kit, layout, specs, guard, name="substrate"):
+    """Place NMOS devices and chains whose bodies are on the guard net in a row in the substrate, inside one
+    contacted p+ tap ring on the guard net."""
+    _check(specs, "nmos", guard, "a substrate row")
+
+    cell = layout.create_cell(name)
+    draw = Drawing(kit, cell)
+    terminals = _row(kit, layout, cell, specs)
+    inner = cell.bbox()
+
+    # tap ring, as far from the n+ diffusion as an isolated well's body tap
+    gap = snap_up(nm(kit.rule("pSD_b")) + IMPLANT_ENCLOSURE + 50, 50)
+    outer = inner.enlarged(gap + GUARD_WIDTH, gap + GUARD_WIDTH)
+    _tap_ring(kit, draw, outer, GUARD_WIDTH, p_type=True, implant_enclosure=IMPLANT_ENCLOSURE)
+    terminals.append(Terminal(guard, "Metal1", _ring_side(outer, GUARD_WIDTH), "guard"))
+    return Primitive(cell, terminals)
+
+
 def _check(specs, kind, body, what):
     if not specs:
         raise ParameterError(f"{what} needs at least one device")
     for spec in specs:
-        if not isinstance(spec, (DeviceSpec, PairSpec)):
-            raise ParameterError(f"{spec!r} is neither a device nor a pair")
+        if not isinstance(spec, (DeviceSpec, PairSpec, ChainSpec)):
+            raise ParameterError(f"{spec!r} is neither a device, a pair nor a chain")
         if spec.kind != kind:
             raise ParameterError(f"{spec.name} is a {spec.kind}: {what} holds {kind.upper()} only")
         if spec.body != body:
@@ -94,7 +112,8 @@ def _check(specs, kind, body, what):
 
 def _row(kit, layout, cell, specs):
     """Devices and pairs side by side, pSD.b apart."""
-    placed = [pair(kit, layout, spec) if isinstance(spec, PairSpec) else device(kit, layout, spec) for spec in specs]
+    makers = {PairSpec: pair, ChainSpec: chain, DeviceSpec: device}
+    placed = [makers[type(spec)](kit, layout, spec) for spec in specs]
     return row(cell, placed, snap_up(nm(kit.rule("pSD_b")) + 50, 50))
 
 

@@ -118,3 +118,48 @@ def test_multiplier_is_refused():
 def test_grouping_by_body_keeps_first_seen_order(cell, expected):
     groups = read_netlist(CASES / "bodies.spice").subcircuit(cell).by_body()
     assert [(body, [device.name for device in group]) for body, group in groups.items()] == expected
+
+
+# Flattening
+
+def test_flat_names_expanded_devices_by_instance_path_and_block():
+    buffer = read_netlist(CASES / "two_level.spice").flat("buffer")
+    assert buffer.ports == ("IN", "EN", "OUT", "VDD", "GND")
+    assert [(instance.name, instance.block) for instance in buffer.instances] == [
+        ("XM1", ""),
+        ("XA.XMP", "inverter"), ("XA.XMN", "inverter"), ("XA.XMS", "inverter"),
+        ("XB.XMP", "inverter"), ("XB.XMN", "inverter"), ("XB.XMS", "inverter"),
+    ]
+
+
+def test_flat_maps_ports_and_prefixes_inner_nets():
+    devices = {instance.name: instance for instance in read_netlist(CASES / "two_level.spice").flat("buffer").instances}
+    assert devices["XA.XMP"].terminals == {"d": "MID", "g": "IN", "s": "VDD", "b": "VDD"}
+    assert devices["XB.XMP"].nodes == ("OUT", "MID", "VDD", "VDD")
+    assert devices["XA.XMN"].terminals["s"] == devices["XA.XMS"].terminals["d"] == "XA.NET"
+    assert devices["XB.XMN"].terminals["s"] == "XB.NET"
+    assert devices["XM1"].terminals == {"d": "OUT", "g": "EN", "s": "GND", "b": "GND"}
+
+
+@pytest.mark.parametrize("cell, line, message", [
+    ("loop", 4, "XL places loop inside itself"),
+    ("outer", 10, "XO places outer inside itself"),
+], ids=["directly", "through another"])
+def test_flat_refuses_a_subcircuit_placed_inside_itself(cell, line, message):
+    path = CASES / "placed_inside.spice"
+    with pytest.raises(NetlistError, match=message) as caught:
+        read_netlist(path).flat(cell)
+    assert str(caught.value).startswith(f"{path}:{line}: ")
+
+
+def test_flat_refuses_a_node_count_that_differs_from_the_ports():
+    with pytest.raises(NetlistError, match=r"node_count.spice:3: XS has 3 nodes, and inverter takes 4 \(A Y VDD GND\)"):
+        read_netlist(CASES / "node_count.spice").flat("short")
+
+
+def test_flat_leaves_a_netlist_without_subcircuit_instances_unchanged():
+    netlist = read_netlist(CASES / "continued.spice")
+    stage = netlist.subcircuit("stage")
+    flat = netlist.flat("stage")
+    assert (flat.name, flat.ports) == (stage.name, stage.ports)
+    assert flat.instances == stage.instances

@@ -1,5 +1,5 @@
-"""The body-map check, which holds the body net of every switch in the pumps' schematic netlists to the
-table in design/body_map.txt."""
+"""The body-map check, which holds the body net of every MOS device in the pumps' and the load switch's schematic
+netlists to the table in design/body_map.txt."""
 
 import argparse
 import re
@@ -15,6 +15,7 @@ KINDS = tuple(sorted(set(MOS_KINDS.values())))
 OTHER_MODELS = tuple(model for model in TERMINALS if model not in MOS_KINDS)
 PUMPED = re.compile(r"[UD]([0-9]+)", re.IGNORECASE)
 STAGE = re.compile(r"[0-9]+")
+BLOCK = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class MapError(Exception):
@@ -25,9 +26,13 @@ class MapError(Exception):
 class Row:
     cell: str
     kind: str
-    stage: int
+    stage: object
     body: str
     line: int
+
+    @property
+    def place(self):
+        return f"stage {self.stage}" if isinstance(self.stage, int) else self.stage
 
 
 def read_map(path):
@@ -53,18 +58,26 @@ def read_map(path):
         cell, kind, stage, body = words
         if kind.lower() not in KINDS:
             raise MapError(f"{path}:{number}: unknown kind {kind}, not {' or '.join(KINDS)}")
-        if not STAGE.fullmatch(stage) or int(stage) < 1:
-            raise MapError(f"{path}:{number}: stage {stage} is not a whole number from 1 up")
+        if STAGE.fullmatch(stage):
+            if int(stage) < 1:
+                raise MapError(f"{path}:{number}: stage {stage} is not a whole number from 1 up")
+            stage = int(stage)
+        elif not BLOCK.fullmatch(stage):
+            raise MapError(f"{path}:{number}: stage {stage} is neither a whole number from 1 up nor the name of a block")
 
-        row = Row(cell, kind.lower(), int(stage), body, number)
-        key = (cell.lower(), row.kind, row.stage)
+        row = Row(cell, kind.lower(), stage, body, number)
+        key = (cell.lower(), row.kind, _key(stage))
         if key in rows:
-            raise MapError(f"{path}:{number}: {cell} {row.kind} stage {row.stage} is also on line {rows[key].line}")
+            raise MapError(f"{path}:{number}: {cell} {row.kind} {row.place} is also on line {rows[key].line}")
         rows[key] = row
 
     if not rows:
         raise MapError(f"{path}: the map has no rows")
     return rows
+
+
+def _key(stage):
+    return stage.lower() if isinstance(stage, str) else stage
 
 
 def stage_of(instance):
@@ -96,12 +109,14 @@ def refuse_includes(path):
 
 
 def check(path, rows):
-    """Findings for one netlist, whose cell is the file's stem, and the number of switches in it."""
+    """Findings for one netlist, whose cell is the file's stem, and the number of MOS devices in it. A device inside
+    a block, such as the load switch, is held to the rows of that block, and a device of the cell itself to the rows
+    of the cell's name where the map has such rows, and otherwise to the rows of its stage."""
     path = Path(path)
     cell = path.stem
     netlist = read_netlist(path)
     refuse_includes(path)
-    subcircuit = netlist.subcircuit(cell)
+    subcircuit = netlist.flat(cell)
     wanted = {key: row for key, row in rows.items() if key[0] == cell.lower()}
     if not wanted:
         raise MapError(f"{path}: the map has no rows for {cell}")
@@ -109,9 +124,10 @@ def check(path, rows):
     # Stray devices
     findings = [f"{instance.name} (line {instance.line}) lies outside .subckt {cell}" for instance in netlist.top]
 
-    # Switches against their rows
-    switches = 0
+    # Devices against their rows
+    devices = 0
     matched = set()
+    blocks = {key[2] for key in wanted if isinstance(key[2], str)}
     for instance in subcircuit.instances:
         where = f"{instance.name} (line {instance.line})"
         if not instance.is_mos:
@@ -119,35 +135,39 @@ def check(path, rows):
                 findings.append(f"{where} is a {instance.model}, which is neither a MOSFET nor a capacitor "
                                 "that the check knows")
             continue
-        switches += 1
+        devices += 1
 
-        stage, reason = stage_of(instance)
-        if stage is None:
-            findings.append(f"{where} {reason}")
-            continue
-        key = (cell.lower(), instance.kind, stage)
+        block = (instance.block or cell).lower()
+        if block in blocks or instance.block:
+            place, what = block, f"{instance.block or cell} {instance.kind}"
+        else:
+            place, reason = stage_of(instance)
+            if place is None:
+                findings.append(f"{where} {reason}")
+                continue
+            what = f"stage-{place} {instance.kind}"
+        key = (cell.lower(), instance.kind, place)
         row = wanted.get(key)
         if row is None:
-            findings.append(f"{where} is a stage-{stage} {instance.kind}, and the map has no row for it")
+            findings.append(f"{where} is a {what}, and the map has no row for it")
             continue
         matched.add(key)
         body = instance.terminals["b"]
         if body.lower() != row.body.lower():
-            findings.append(f"{where} is a stage-{stage} {instance.kind} with its body on {body}, "
-                            f"and the map wants {row.body}")
+            findings.append(f"{where} is a {what} with its body on {body}, and the map wants {row.body}")
 
     # Rows without devices
     for key, row in wanted.items():
         if key not in matched:
-            findings.append(f"no {row.kind} of stage {row.stage} is in the netlist, and the map has a row for it "
+            findings.append(f"no {row.kind} of {row.place} is in the netlist, and the map has a row for it "
                             f"on line {row.line}")
-    return findings, switches
+    return findings, devices
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m obelo.checks.body_map",
-                                     description="Hold the body of every switch in the pumps' netlists to the "
-                                                 "body map.")
+                                     description="Hold the body of every MOS device in the pumps' and the load "
+                                                 "switch's netlists to the body map.")
     parser.add_argument("netlists", metavar="NETLIST", nargs="+")
     parser.add_argument("--map", default=str(MAP))
     options = parser.parse_args(argv)
@@ -167,9 +187,9 @@ def main(argv=None):
               f"against {options.map}")
         return 1
 
-    counts = ", ".join(f"{switches} in {cell}" for cell, _, switches in results)
-    total = sum(switches for _, _, switches in results)
-    print(f"body-map check: {total} switches match {options.map} ({counts})")
+    counts = ", ".join(f"{devices} in {cell}" for cell, _, devices in results)
+    total = sum(devices for _, _, devices in results)
+    print(f"body-map check: {total} devices match {options.map} ({counts})")
     return 0
 
 
