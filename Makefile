@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-CELLS := isowell_test xpair_test caparray_test pump_stage pump_fbb pump_twin
+CELLS := isowell_test xpair_test caparray_test pump_stage load_switch pump_fbb pump_twin
 # cells whose cross-coupled pairs the drain check holds to their finger geometry
 PAIR_CELLS := xpair_test pump_stage pump_fbb pump_twin
 # cells whose switches the body-map check holds to design/body_map.txt
@@ -9,7 +9,7 @@ PUMP_CELLS := pump_fbb pump_twin
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard obelo/*.py)
-BENCHES := load gain startup phase
+BENCHES := load gain startup phase switch_ramp restart
 # well bipolars of each pump, a subcircuit under the pump's own ports
 BIPOLARS := $(PUMP_CELLS:%=build/bench/%_wells.spice)
 BENCH_DECKS := $(BENCHES:%=build/bench/%.spice)
@@ -44,7 +44,7 @@ build/gds/%.gds: layout/%.py build/netlist/%.spice $(LIBRARY)
 
 checks: $(LAYOUTS) $(NETLISTS)
 	$(PYTHON) -m obelo.checks.guard_ring $(LAYOUTS)
-	$(PYTHON) -m obelo.checks.body_map $(PUMP_CELLS:%=build/netlist/%.spice)
+	$(PYTHON) -m obelo.checks.body_map $(PUMP_CELLS:%=build/netlist/%.spice) build/netlist/load_switch.spice
 	signoff extract signoff/pump.toml $(PAIR_CELLS)
 	for cell in $(PAIR_CELLS); do \
 		$(PYTHON) -m obelo.checks.drains build/netlist/$$cell.spice build/extracted/$$cell.spice --cell $$cell || exit 1; \

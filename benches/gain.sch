@@ -89,8 +89,10 @@ C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period
 .tran \{period/steps\} \{cycles*period\}
 .ic v(v1)=0.50 v(v2)=0.65 v(v4)=1.22 v(u1)=0.40 v(d1)=0.50 v(u2)=0.50 v(d2)=0.65 v(u3)=0.65 v(d3)=0.90 v(u4)=0.90 v(d4)=1.22 v(t_v1)=0.56 v(t_v2)=0.74 v(t_u1)=0.40 v(t_d1)=0.56 v(t_u2)=0.56 v(t_d2)=0.74 v(t_u3)=0.74 v(t_d3)=0.90
 .control
-save v(vin) v(ck) v(ckb) v(vout) v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4) i(vfbb) i(vtwin)
+save v(vin) v(ck) v(ckb) v(vout) v(vload) v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4) i(vfbb) i(vtwin)
 set filetype=binary
 run
 write bench.raw
 .endc"}
+C {lab_pin.sym} 800 180 2 0 {name=l1005 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 800 480 2 0 {name=l1006 sig_type=std_logic lab=vload}

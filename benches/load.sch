@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {pump_fbb from rest into 20 pF and the 1 uA NMOS mirror, with the well bipolars at NPN beta 20.} 80 -260 0 0 0.3 0.3 {}
-T {obelo.measure reads bench.raw and prints the mean VOUT and the efficiency over the last 100 cycles,} 80 -230 0 0 0.3 0.3 {}
+T {pump_fbb from rest with 20 pF on VOUT and the 1 uA NMOS mirror on VLOAD, with the well bipolars at NPN beta 20.} 80 -260 0 0 0.3 0.3 {}
+T {obelo.measure reads bench.raw and prints the mean VLOAD and the efficiency over the last 100 cycles, the release level,} 80 -230 0 0 0.3 0.3 {}
 T {and the largest forward bias of any junction over the run. Vsense carries the load current.} 80 -200 0 0 0.3 0.3 {}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 80 30 0 0 {name=l2 sig_type=std_logic lab=0}
@@ -53,7 +53,7 @@ C {pump_fbb_wells.sym} 700 260 0 0 {name=xwells beta=20}
 C {lab_pin.sym} 1000 -30 0 0 {name=l39 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1000 30 0 0 {name=l40 sig_type=std_logic lab=0}
 C {capa.sym} 1000 0 0 0 {name=Cout value=20p}
-C {lab_pin.sym} 1100 -30 0 0 {name=l41 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 1100 -30 0 0 {name=l41 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 1100 30 0 0 {name=l42 sig_type=std_logic lab=sink}
 C {ammeter.sym} 1100 0 0 0 {name=Vsense }
 C {lab_pin.sym} 1220 70 0 0 {name=l43 sig_type=std_logic lab=sink}
@@ -83,11 +83,13 @@ spiceprefix=X
 C {lab_pin.sym} 1460 70 0 0 {name=l51 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1460 130 0 0 {name=l52 sig_type=std_logic lab=gate}
 C {isource.sym} 1460 100 0 0 {name=Iref value=0.92u}
-C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=50n edge=1n cycles=400 steps=20
+C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=50n edge=1n cycles=1200 steps=10
 .tran \{period/steps\} \{cycles*period\} uic
 .control
-save v(vin) v(ck) v(ckb) v(vout) v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4) i(vin) i(vck) i(vckb) i(vsense)
+save v(vin) v(ck) v(ckb) v(vout) v(vload) v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4) i(vin) i(vck) i(vckb) i(vsense)
 set filetype=binary
 run
 write bench.raw
 .endc"}
+C {lab_pin.sym} 800 180 2 0 {name=l1001 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 800 480 2 0 {name=l1002 sig_type=std_logic lab=vload}

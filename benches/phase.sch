@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {pump_fbb into 20 pF and the 1 uA NMOS mirror, started next to its periodic steady state at typical.} 80 -290 0 0 0.3 0.3 {}
-T {The initial voltages are those of the extracted pump_fbb 0.5 ns before a CK rising edge, read from} 80 -260 0 0 0.3 0.3 {}
-T {an 80-cycle run of this deck at typical with the clocks half a cycle later and 400 steps a cycle.} 80 -230 0 0 0.3 0.3 {}
-T {obelo.measure prints the charge through Vpump in the CK-high and CKB-high halves of the last 6 cycles.} 80 -200 0 0 0.3 0.3 {}
+T {pump_fbb into 20 pF on VOUT and the 1 uA NMOS mirror on VLOAD, started next to its periodic steady state at typical.} 80 -290 0 0 0.3 0.3 {}
+T {The initial voltages are those of the extracted pump_fbb with its load switch at the end of an 80-cycle run} 80 -260 0 0 0.3 0.3 {}
+T {of this deck at typical, 400 steps a cycle, started from the initial voltages of the pump without the switch.} 80 -230 0 0 0.3 0.3 {}
+T {obelo.measure prints the charge through Vpump and Vsense in the CK-high and CKB-high halves of the last 6 cycles.} 80 -200 0 0 0.3 0.3 {}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 80 30 0 0 {name=l2 sig_type=std_logic lab=0}
 C {vsource.sym} 80 0 0 0 {name=Vin value=\{vdd\}}
@@ -40,7 +40,7 @@ C {ammeter.sym} 900 0 0 0 {name=Vpump }
 C {lab_pin.sym} 1000 -30 0 0 {name=l25 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1000 30 0 0 {name=l26 sig_type=std_logic lab=0}
 C {capa.sym} 1000 0 0 0 {name=Cout value=20p}
-C {lab_pin.sym} 1100 -30 0 0 {name=l27 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 1100 -30 0 0 {name=l27 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 1100 30 0 0 {name=l28 sig_type=std_logic lab=sink}
 C {ammeter.sym} 1100 0 0 0 {name=Vsense }
 C {lab_pin.sym} 1220 70 0 0 {name=l29 sig_type=std_logic lab=sink}
@@ -72,10 +72,11 @@ C {lab_pin.sym} 1460 130 0 0 {name=l38 sig_type=std_logic lab=gate}
 C {isource.sym} 1460 100 0 0 {name=Iref value=0.92u}
 C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=0 edge=1n cycles=8 steps=600
 .tran \{period/steps\} \{cycles*period\}
-.ic v(vout)=1.3549 v(v1)=0.6940 v(v2)=1.0251 v(v4)=1.6816 v(u1)=0.4004 v(d1)=0.6942 v(u2)=0.6950 v(d2)=1.0251 v(u3)=1.0254 v(d3)=1.3551 v(u4)=1.3464 v(d4)=1.6891
+.ic v(vout)=1.3455 v(v1)=0.6951 v(v2)=1.0212 v(v4)=1.6762 v(u1)=0.4004 v(d1)=0.6951 v(u2)=0.6960 v(d2)=1.0212 v(u3)=1.0216 v(d3)=1.3458 v(u4)=1.3388 v(d4)=1.6830
 .control
-save v(ck) v(ckb) v(vout) i(vpump)
+save v(ck) v(ckb) v(vout) v(vload) i(vpump) i(vsense)
 set filetype=binary
 run
 write bench.raw
 .endc"}
+C {lab_pin.sym} 800 180 2 0 {name=l1007 sig_type=std_logic lab=vload}

@@ -56,8 +56,10 @@ C {capa.sym} 1000 0 0 0 {name=Cout value=20p}
 C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=50n edge=1n cycles=800 steps=20
 .tran \{period/steps\} \{cycles*period\} uic
 .control
-save v(vin) v(ck) v(ckb) v(vout) v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4)
+save v(vin) v(ck) v(ckb) v(vout) v(vload) v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4)
 set filetype=binary
 run
 write bench.raw
 .endc"}
+C {lab_pin.sym} 800 180 2 0 {name=l1003 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 800 480 2 0 {name=l1004 sig_type=std_logic lab=vload}

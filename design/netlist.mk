@@ -24,3 +24,6 @@ build/netlist/%.spice: design/%.sch
 
 build/bench/%.spice: benches/%.sch $(wildcard design/*.sym design/*.sch benches/*.sym)
 	$(call xschem_netlist,0,bench_$*)
+
+# pump_fbb places the load switch, whose schematic and symbol it netlists too
+build/netlist/pump_fbb.spice: design/load_switch.sch design/load_switch.sym

@@ -7,6 +7,8 @@ E {}
 T {Three cross-coupled voltage doublers in series. Stage k pumps V(k-1) to V(k), with VIN as V0 and VOUT as V3.} 80 -640 0 0 0.3 0.3 {}
 T {Bodies after the paper's map: NMOS of stage k on V(k+1), PMOS of stage k on V(k-2), stage-1 PMOS on GND.} 80 -610 0 0 0.3 0.3 {}
 T {Stage 4 is the bias stage. It pumps VOUT to V4 for the stage-3 NMOS bodies and carries no load.} 80 -580 0 0 0.3 0.3 {}
+T {The load switch XSW connects VOUT to VLOAD once VOUT has risen past its release level.} 80 -520 0 0 0.3 0.3 {}
+T {Load switch} 1100 520 0 0 0.4 0.4 {}
 T {Each pump capacitor is the layout's 1 pF unit with m equal to the unit count, top plate c0 on the pumped node.} 80 -550 0 0 0.3 0.3 {}
 T {Stage 1} 80 -440 0 0 0.4 0.4 {}
 T {Stage 2} 80 -120 0 0 0.4 0.4 {}
@@ -372,3 +374,11 @@ C {iopin.sym} 1560 180 0 0 {name=p13 lab=U3 sim_pinnumber=13}
 C {iopin.sym} 1560 220 0 0 {name=p14 lab=D3 sim_pinnumber=14}
 C {iopin.sym} 1560 260 0 0 {name=p15 lab=U4 sim_pinnumber=15}
 C {iopin.sym} 1560 300 0 0 {name=p16 lab=D4 sim_pinnumber=16}
+C {load_switch.sym} 1200 660 0 0 {name=XSW}
+N 1060 660 1100 660 {lab=VOUT}
+C {lab_pin.sym} 1060 660 0 0 {name=l81 sig_type=std_logic lab=VOUT}
+N 1060 700 1100 700 {lab=GND}
+C {lab_pin.sym} 1060 700 0 0 {name=l82 sig_type=std_logic lab=GND}
+N 1300 660 1340 660 {lab=VLOAD}
+C {lab_pin.sym} 1340 660 2 0 {name=l83 sig_type=std_logic lab=VLOAD}
+C {iopin.sym} 1560 340 0 0 {name=p17 lab=VLOAD sim_pinnumber=17}

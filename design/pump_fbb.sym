@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 220 {}
+B 4 -80 -20 80 240 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VIN dir=inout sim_pinnumber=1}
 T {VIN} -75 -6 0 0 0.2 0.2 {}
@@ -56,5 +56,8 @@ T {U4} 75 174 0 1 0.2 0.2 {}
 L 4 80 200 100 200 {}
 B 5 97.5 197.5 102.5 202.5 {name=D4 dir=inout sim_pinnumber=16}
 T {D4} 75 194 0 1 0.2 0.2 {}
-T {@symname} -70 224 0 0 0.25 0.25 {}
+L 4 80 220 100 220 {}
+B 5 97.5 217.5 102.5 222.5 {name=VLOAD dir=inout sim_pinnumber=17}
+T {VLOAD} 75 214 0 1 0.2 0.2 {}
+T {@symname} -70 244 0 0 0.25 0.25 {}
 T {@name} -70 -36 0 0 0.25 0.25 {}

@@ -17,6 +17,13 @@ from .netlist import NetlistError
 
 RAW = "bench.raw"
 GROUND = ("0", "gnd")
+# The load switch counts as released where VLOAD exceeds half of VOUT, which a load of kit devices reaches only once
+# the pass device carries most of its current. Below this VOUT nothing is read from VLOAD.
+RELEASE_FLOOR = 0.1
+# The switch bench reads the currents and the drop only this far from a level at which the switch changes state,
+# outside the transient of the change.
+SETTLE = 0.05
+LOW = 0.8
 
 
 class MeasureError(Exception):
@@ -202,16 +209,19 @@ def current_ratio(wave, numerator, denominator, start, stop):
     return top / bottom, top, bottom
 
 
-def phase_charges(wave, current, start, stop, clocks=("ck", "ckb")):
-    """The mean charge that a current carries in each high half of each clock, over the halves wholly inside the
-    window."""
+def phase_charges(wave, sources, start, stop, clocks=("ck", "ckb")):
+    """The mean charge that the summed currents through the sources carry in each high half of each clock, over the
+    halves wholly inside the window."""
+    if isinstance(sources, str):
+        sources = (sources,)
+    current = sum(wave[f"i({source})"] for source in sources)
     charges = []
     for clock in clocks:
         level = (wave[clock].max() + wave[clock].min()) / 2
         halves = [(a, b) for a, b in high_halves(wave.time, wave[clock], level) if start <= a and b <= stop]
         if not halves:
             raise MeasureError(f"{clock} has no whole high half between {start:.4g} s and {stop:.4g} s")
-        charges.append(sum(integral(wave.time, wave[f"i({current})"], a, b) for a, b in halves) / len(halves))
+        charges.append(sum(integral(wave.time, current, a, b) for a, b in halves) / len(halves))
     return charges
 
 
@@ -220,6 +230,121 @@ def mismatch_pct(first, second):
     if mean <= 0:
         raise MeasureError(f"the half-phase charges {first:.4g} C and {second:.4g} C have no positive mean")
     return 100 * abs(first - second) / mean
+
+
+def released(wave):
+    return (wave["vload"] > wave["vout"] / 2) & (wave["vout"] > RELEASE_FLOOR)
+
+
+def level_at(wave, index):
+    """VOUT where VLOAD - VOUT/2 changes sign between sample index - 1 and index, by linear interpolation."""
+    vout, vload = wave["vout"], wave["vload"]
+    if index == 0:
+        return float(vout[index])
+    before, after = vload[index - 1] - vout[index - 1] / 2, vload[index] - vout[index] / 2
+    if (before > 0) == (after > 0):
+        # The state changed where VOUT passed the floor, with VLOAD on the same side of VOUT/2 at both samples.
+        fraction = (RELEASE_FLOOR - vout[index - 1]) / (vout[index] - vout[index - 1])
+    else:
+        fraction = before / (before - after)
+    return float(vout[index - 1] + min(max(fraction, 0.0), 1.0) * (vout[index] - vout[index - 1]))
+
+
+def first_release(wave):
+    """The index and VOUT of the first sample at which the switch is released, or None where it never is."""
+    found = np.nonzero(released(wave))[0]
+    if not len(found):
+        return None
+    index = int(found[0])
+    return index, level_at(wave, index)
+
+
+def switch_figures(wave):
+    """Release and drop-out levels, currents and drop of the switch bench, whose VOUT rises to its peak and falls
+    back. The current drawn is the current that the VOUT source delivers, and the detector's is that less the load
+    current through Vsense."""
+    vout, vload = wave["vout"], wave["vload"]
+    drawn = -wave["i(vout)"]
+    load = wave["i(vsense)"]
+    peak = int(np.argmax(vout))
+    if peak == 0 or peak == len(vout) - 1:
+        raise MeasureError("VOUT does not rise and fall back within the run")
+    top = int(np.nonzero(vout >= vout[peak] - 1e-6)[0][-1])
+
+    release = first_release(wave)
+    if release is None or release[0] > peak:
+        raise MeasureError(f"the switch never releases while VOUT rises to {vout[peak]:.4g} V")
+    on_index, v_on = release
+    state = released(wave)
+    if not state[top]:
+        raise MeasureError("the switch is open at the top of the ramp")
+    opened = np.nonzero(~state[top:])[0]
+    if not len(opened):
+        raise MeasureError(f"the switch never drops out while VOUT falls to {vout[-1]:.4g} V")
+    off_index = int(opened[0]) + top
+    v_off = level_at(wave, off_index)
+
+    index = np.arange(len(vout))
+    before = (index < on_index) & (vout < v_on - SETTLE)
+    low = before & (vout < LOW)
+    between = before & (vout >= LOW)
+    rising = (index > on_index) & (index <= top) & (vout >= v_on + SETTLE)
+    falling = (index > top) & (index < off_index) & (vout >= v_off + SETTLE)
+    if not low.any() or not rising.any():
+        raise MeasureError(f"the ramp holds no sample below {min(LOW, v_on - SETTLE):.3g} V before release or above "
+                           f"{v_on + SETTLE:.3g} V after it")
+    detector = drawn - load
+    carrying = (rising | falling) & (load >= 0.9e-6)
+    if not carrying.any():
+        raise MeasureError("the load never carries 0.9 uA while the switch is released")
+
+    after = 1e9 * float(detector[rising | falling].max())
+    figures = [("v_on", v_on), ("v_off", v_off), ("hysteresis_v", v_on - v_off),
+               ("i_low_na", 1e9 * float(drawn[low].max())), ("i_after_na", after)]
+    if between.any():
+        rise = 1e9 * float(drawn[between].max())
+        figures += [("i_rise_na", rise), ("i_on_na", max(rise, after))]
+    else:
+        print(f"* no sample lies between {LOW} V and {SETTLE * 1e3:.0f} mV under the release level of {v_on:.4f} V, "
+              "so no current is read there")
+        figures.append(("i_on_na", after))
+    figures.append(("drop_mv", 1e3 * float((vout - vload)[carrying].max())))
+    return figures
+
+
+def outages(wave, supply="vin"):
+    """(start, end) of each interval in which the supply is below half of its highest value."""
+    level = wave[supply].max() / 2
+    falls = crossings(wave.time, wave[supply], level, rising=False)
+    rises = crossings(wave.time, wave[supply], level, rising=True)
+    found = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if not len(later):
+            raise MeasureError(f"the supply {supply} falls at {fall * 1e6:.3f} us and does not return")
+        found.append((float(fall), float(later[0])))
+    return found
+
+
+def restart_figures(wave, cycles):
+    """Mean VLOAD over the last cycles before each next outage and before the end, once the supply has returned,
+    each named by the length of the outage before it."""
+    gaps = outages(wave)
+    if not gaps:
+        raise MeasureError("the supply never goes away")
+    ticks = crossings(wave.time, wave["ck"], (wave["ck"].max() + wave["ck"].min()) / 2, rising=True)
+    if len(ticks) < 2:
+        raise MeasureError("the clock rises too few times for a period")
+    cycle = float(np.median(np.diff(ticks)))
+    ends = [start for start, _ in gaps[1:]] + [float(wave.time[-1])]
+    figures = []
+    for (start, back), stop in zip(gaps, ends):
+        first = stop - cycles * cycle
+        if first < back:
+            raise MeasureError(f"the {(back - start) * 1e6:.0f} us outage leaves {(stop - back) / cycle:.1f} cycles "
+                               f"before the next event, fewer than the {cycles} to average")
+        figures.append((f"vload_{round((back - start) * 1e6)}us", average(wave.time, wave["vload"], first, stop)))
+    return figures
 
 
 def pump_junctions(netlist, map_path=MAP):
@@ -238,6 +363,11 @@ def window(wave, start, stop):
 
 
 def measure(bench, wave, options):
+    if bench == "switch_ramp":
+        return switch_figures(wave)
+    if bench == "restart":
+        return restart_figures(wave, options.cycles)
+
     figures = []
     start, stop = last_cycles(wave, options.cycles) if bench != "startup" else (wave.time[0], wave.time[-1])
     if bench in ("load", "startup", "gain"):
@@ -253,18 +383,26 @@ def measure(bench, wave, options):
         figures.append(("forward_v", bias))
 
     if bench == "load":
-        figures.append(("vout", average(wave.time, wave["vout"], start, stop)))
+        # The load sits on VLOAD behind the load switch, so the row's VOUT is the load's.
+        figures.append(("vout", average(wave.time, wave["vload"], start, stop)))
         figures.append(("iload_ua", 1e6 * average(wave.time, wave["i(vsense)"], start, stop)))
-        figures.append(("efficiency_pct", efficiency_pct(wave, "vout", "vsense",
+        figures.append(("efficiency_pct", efficiency_pct(wave, "vload", "vsense",
                                                          [("vin", "vin"), ("ck", "vck"), ("ckb", "vckb")],
                                                          start, stop)))
+        release = first_release(wave)
+        if release is None:
+            print("* the load switch never releases")
+        else:
+            settled = average(wave.time, wave["vout"], start, stop)
+            figures += [("release_v", release[1]), ("release_margin_v", settled - release[1]),
+                        ("release_us", 1e6 * float(wave.time[release[0]]))]
     elif bench == "gain":
         ratio, fbb, twin = current_ratio(wave, "vfbb", "vtwin", start, stop)
         figures += [("ratio", ratio), ("fbb_ua", fbb * 1e6), ("twin_ua", twin * 1e6)]
     elif bench == "startup":
         figures.append(("time_us", 1e6 * first_rise(wave.time, wave["vout"], options.level)))
     elif bench == "phase":
-        first, second = phase_charges(wave, "vpump", start, stop)
+        first, second = phase_charges(wave, ("vpump", "vsense"), start, stop)
         figures += [("mismatch_pct", mismatch_pct(first, second)), ("charge_ck_fc", first * 1e15),
                     ("charge_ckb_fc", second * 1e15)]
     return figures
@@ -272,8 +410,9 @@ def measure(bench, wave, options):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m obelo.measure",
-                                     description="Print the figures of a pump bench from its waveforms.")
-    parser.add_argument("bench", choices=("load", "gain", "startup", "phase"))
+                                     description="Print the figures of a pump or load-switch bench from its "
+                                                 "waveforms.")
+    parser.add_argument("bench", choices=("load", "gain", "startup", "phase", "switch_ramp", "restart"))
     parser.add_argument("--raw", help=f"waveforms (default: {RAW} in $SIGNOFF_DIR)")
     parser.add_argument("--netlist", default="build/netlist/pump_fbb.spice",
                         help="schematic netlist whose junctions are measured")

@@ -7,6 +7,7 @@ from dataclasses import replace
 import klayout.db as db
 
 from .array import MODEL, capacitor_array, from_netlist
+from .block import block
 from .kit import KitError, load_kit
 from .netlist import read_netlist
 from .place import join, label_ports, new_layout, wells
@@ -24,11 +25,11 @@ ORDER = [("nmos", 1), ("pmos", 1), ("pmos", 2), ("nmos", 3), ("pmos", 3), ("nmos
 PUMPED = re.compile(r"[UD](\d+)$")
 # Trunks from the row outwards. Each net keeps its height in both pumps, and ground runs lowest, over the array's
 # dummy corner.
-BELOW = ["D1", "D2", "D3", "D4", "VIN", "V1", "V2", "VOUT", "V4"]
+BELOW = ["D1", "D2", "D3", "D4", "VIN", "V1", "V2", "VOUT", "V4", "VLOAD"]
 ABOVE = ["U1", "U2", "U3", "U4"]
 # Trunks of nets that do not swing with a clock. They run under the bottom row of capacitors, whose Metal5 plates
 # carry CKB alone, so a Metal4 shield on ground lies between them.
-STEADY = ["VIN", "V1", "V2", "VOUT", "V4"]
+STEADY = ["VIN", "V1", "V2", "VOUT", "V4", "VLOAD"]
 ROW_LEFT = 6000
 TRUNK_WIDTH = 1000
 TRUNK_SPACE = 1000
@@ -36,11 +37,16 @@ DROP_WIDTH = 400
 DROP_PITCH = 1200
 # Each lane takes its trunk through a stack this tall, which holds a TopVia1 with its TopMetal1 enclosure.
 LANE_STACK = 2000
+# A block such as the load switch sits this far above the top trunk, under the upper rows of capacitors, and its
+# ports drop to their trunks this far right of the last well, where the row leaves Metal1 and Metal2 free.
+BLOCK_SPACE = 2000
+BLOCK_DROP_GAP = 4000
 
 
 def build(cell, netlist_path, gds_path):
     kit = load_kit()
-    schematic = read_netlist(netlist_path).subcircuit(cell)
+    netlist = read_netlist(netlist_path)
+    schematic = netlist.subcircuit(cell)
     layout, top = new_layout(cell)
     draw = Drawing(kit, top)
 
@@ -72,8 +78,27 @@ def build(cell, netlist_path, gds_path):
     bar = join(kit, top, guards, GUARD)
     drops.append(_Drop(GUARD, bar.left + DROP_PITCH, bar, down=True, via=True))
 
-    # trunks
+    # blocks above the upper trunks, their ports dropped right of the row
     row_top = max(well.cell.bbox().height() for _, well in placed) + bottom
+    blocks = [instance for instance in schematic.instances if _defined(netlist, instance.model)]
+    block_bottom = row_top + TRUNK_SPACE + len(ABOVE) * (TRUNK_WIDTH + TRUNK_SPACE) + BLOCK_SPACE
+    drop_x = x + BLOCK_DROP_GAP
+    for instance in blocks:
+        inner = _defined(netlist, instance.model)
+        drawn = block(kit, layout, inner, GUARD, name=f"{cell}_{inner.name}")
+        box = drawn.cell.bbox()
+        trans = db.Trans(db.Vector(ROW_LEFT - box.left, block_bottom - box.bottom))
+        top.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+        nets = dict(zip(inner.ports, instance.nodes))
+        for terminal in drawn.placed(trans):
+            port = terminal.box
+            if port.right < drop_x + DROP_WIDTH:
+                port = draw.box("Metal3", db.Box(port.left, port.bottom, drop_x + DROP_WIDTH, port.top))
+            drops.append(_Drop(nets[terminal.net], drop_x, port, down=True, via=False, layer="Metal3"))
+            drop_x += DROP_PITCH
+        block_bottom += box.height() + BLOCK_SPACE
+
+    # trunks
     trunks = _trunks(cell, drops, bus_top, row_top)
     _check_drops(cell, drops, trunks)
     lanes = {terminal.net: terminal.box for terminal in array_terminals if terminal.role == "top"}
@@ -136,10 +161,17 @@ def _shield(draw, top, array_box, trunks, ground):
 
 class _Drop:
     """A vertical Metal2 wire from a terminal to its net's trunk. A drop without its own wire is only the Via1
-    where another drop of its net crosses the terminal."""
+    where another drop of its net crosses the terminal. A drop from a Metal3 terminal starts on a Via2."""
 
-    def __init__(self, net, x, box, down, via, wire=True):
+    def __init__(self, net, x, box, down, via, wire=True, layer="Metal1"):
         self.net, self.x, self.box, self.down, self.via, self.wire = net, snap(x), box, down, via, wire
+        self.layer = layer
+
+
+def _defined(netlist, model):
+    """The subcircuit of this netlist that an instance places, or None for a device."""
+    return next((subcircuit for name, subcircuit in netlist.subcircuits.items() if name.lower() == model.lower()),
+                None)
 
 
 def _slot(cell, item):
@@ -243,3 +275,5 @@ def _draw_drop(draw, drop, level):
     draw.box("Metal2", wire)
     size, space, end = nm(kit.rule("Vn_a")), nm(kit.rule("Vn_b1")), nm(kit.rule("Vn_c1"))
     draw.cuts("Via2", db.Box(drop.x - half, level, drop.x + half, level + TRUNK_WIDTH), size, space, end)
+    if drop.layer == "Metal3":
+        draw.cuts("Via2", db.Box(drop.x - half, box.bottom, drop.x + half, box.top), size, space, end)

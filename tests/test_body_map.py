@@ -28,7 +28,7 @@ def edited(tmp_path, source, old, new):
 def test_both_pumps_match_the_map(capsys):
     status, out = run(capsys, FBB, TWIN)
     assert status == 0
-    assert out.out == f"body-map check: 28 switches match {MAP} (16 in pump_fbb, 12 in pump_twin)\n"
+    assert out.out == f"body-map check: 57 devices match {MAP} (45 in pump_fbb, 12 in pump_twin)\n"
 
 
 def test_net_names_match_in_any_case(tmp_path, capsys):
@@ -74,7 +74,7 @@ def test_a_row_without_a_switch_is_caught(tmp_path, capsys):
     status, out = run(capsys, path)
     assert status == 1
     assert out.out.splitlines()[0] == ("pump_fbb: no pmos of stage 4 is in the netlist, and the map has a row "
-                                       "for it on line 16")
+                                       "for it on line 19")
 
 
 @pytest.mark.parametrize("netlist, message", [
@@ -106,10 +106,64 @@ def test_a_netlist_the_check_cannot_read_whole_fails(tmp_path, capsys, old, new,
 def test_a_garbled_map_fails(tmp_path, capsys, old, new, message):
     status, out = run(capsys, FBB, table=edited(tmp_path, MAP, old, new))
     assert status == 2
-    assert f"body_map.txt:10: {message}" in out.err
+    assert f"body_map.txt:13: {message}" in out.err
 
 
 def test_a_missing_map_fails(tmp_path, capsys):
     status, out = run(capsys, FBB, table=tmp_path / "body_map.txt")
     assert status == 2
     assert "no such map" in out.err
+
+
+# Blocks
+
+MINI = CASES / "pump_mini" / "pump_mini.spice"
+MINI_MAP = CASES / "pump_mini" / "body_map.txt"
+
+
+def test_a_pump_holding_a_block_matches_its_map(capsys):
+    status, out = run(capsys, MINI, table=MINI_MAP)
+    assert status == 0
+    assert out.out == f"body-map check: 10 devices match {MINI_MAP} (10 in pump_mini)\n"
+
+
+def test_the_load_switch_devices_are_held_to_the_rows_under_its_own_name(capsys):
+    status, out = run(capsys, CASES / "load_switch.spice")
+    assert status == 0
+    assert out.out == f"body-map check: 29 devices match {MAP} (29 in load_switch)\n"
+
+
+def test_a_block_device_with_its_body_on_the_wrong_net_is_named(tmp_path, capsys):
+    path = edited(tmp_path, MINI, "XMP2 VLOAD G VOUT VOUT", "XMP2 VLOAD G VOUT VLOAD")
+    status, out = run(capsys, path, table=MINI_MAP)
+    assert status == 1
+    assert out.out.splitlines()[0] == ("pump_mini: XSW.XMP2 (line 13) is a load_switch pmos with its body on VLOAD, "
+                                       "and the map wants VOUT")
+
+
+def test_a_block_row_without_a_device_is_caught(tmp_path, capsys):
+    path = edited(tmp_path, MINI, "XSW VOUT VLOAD GND load_switch\n", "")
+    status, out = run(capsys, path, table=MINI_MAP)
+    assert status == 1
+    assert out.out.splitlines()[:2] == [
+        "pump_mini: no nmos of load_switch is in the netlist, and the map has a row for it on line 6",
+        "pump_mini: no pmos of load_switch is in the netlist, and the map has a row for it on line 7",
+    ]
+
+
+def test_a_block_device_without_a_row_is_caught(tmp_path, capsys):
+    table = edited(tmp_path, MINI_MAP, "pump_mini  pmos  load_switch  VOUT\n", "")
+    status, out = run(capsys, MINI, table=table)
+    assert status == 1
+    assert out.out.splitlines()[:2] == [
+        "pump_mini: XSW.XMP1 (line 12) is a load_switch pmos, and the map has no row for it",
+        "pump_mini: XSW.XMP2 (line 13) is a load_switch pmos, and the map has no row for it",
+    ]
+
+
+@pytest.mark.parametrize("stage", ["1st", "load-switch", "0x2"])
+def test_a_stage_that_is_neither_a_number_nor_a_name_is_refused(tmp_path, stage):
+    table = edited(tmp_path, MINI_MAP, "pump_mini  nmos  1  ", f"pump_mini  nmos  {stage}  ")
+    with pytest.raises(body_map.MapError, match=f"body_map.txt:4: stage {stage} is neither a whole number from 1 "
+                                                "up nor the name of a block"):
+        body_map.read_map(table)

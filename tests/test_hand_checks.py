@@ -1,7 +1,9 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from obelo import measure
@@ -129,3 +131,47 @@ def test_efficiency_counts_the_power_that_each_clock_delivers(tmp_path, capsys, 
     assert printed["vout"] == pytest.approx(0.4, rel=1e-6)
     assert printed["iload_ua"] == pytest.approx(1.0, rel=1e-6)
     assert printed["efficiency_pct"] == pytest.approx(100 * load / (load + 2 * clock), rel=5e-3)
+
+
+def netlist_cell(folder, name):
+    """Netlist design/NAME.sch in folder with the project's make rule, and return the netlist."""
+    design = folder / "design"
+    design.mkdir(parents=True)
+    for suffix in (".sch", ".sym"):
+        shutil.copy(REPOSITORY / "design" / f"{name}{suffix}", design)
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+
+    command = ["make", "-f", str(REPOSITORY / "design" / "netlist.mk"), "-C", str(folder),
+               f"build/netlist/{name}.spice"]
+    result = subprocess.run(command, env=os.environ | {"HOME": str(home)}, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "build" / "netlist" / f"{name}.spice"
+
+
+def sweep_level(path):
+    """Whether a DC sweep written by wrdata starts released, and the VOUT at which it first changes state."""
+    vout, vload = np.loadtxt(path, unpack=True)
+    excess = vload - vout / 2
+    state = (excess > 0) & (vout > measure.RELEASE_FLOOR)
+    index = int(np.nonzero(state != state[0])[0][0])
+    pair = [index - 1, index]
+    order = np.argsort(excess[pair])
+    return bool(state[0]), float(np.interp(0.0, excess[pair][order], vout[pair][order]))
+
+
+def test_switch_levels_of_a_slow_ramp_are_the_dc_levels(tmp_path, capsys):
+    netlist = netlist_cell(tmp_path / "cell", "load_switch")
+    run = tmp_path / "run"
+    run.mkdir()
+    shutil.copy(netlist, run)
+    raw = simulate(run, "switch_levels.cir", init=KIT_INIT)
+    printed = figures(capsys, "switch_ramp", "--raw", str(raw))
+
+    up_released, release = sweep_level(run / "up.txt")
+    down_released, drop_out = sweep_level(run / "down.txt")
+    assert not up_released and down_released
+    assert printed["v_on"] == pytest.approx(release, abs=0.02)
+    assert printed["v_off"] == pytest.approx(drop_out, abs=0.02)
+    assert printed["v_on"] - printed["v_off"] > 0.05

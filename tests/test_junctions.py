@@ -88,7 +88,7 @@ def test_stage_1_pmos_well_on_ground_has_its_source_as_anode(fbb):
 
 def test_each_isolated_well_has_the_substrate_under_its_ring(fbb):
     found = junctions.junctions(fbb)
-    isolated = [item for item in fbb if item.kind == "nmos"]
+    isolated = [item for item in fbb if item.kind == "nmos" and not item.in_substrate()]
     assert [(item.body, item.stages) for item in isolated] == [("V2", (1,)), ("VOUT", (2, 4)), ("V4", (3,))]
     for item in isolated:
         assert Junction("GND", item.body, f"{item.name}, substrate under its n-ring and nBuLay") in found
@@ -114,7 +114,8 @@ def test_bipolars_put_one_device_on_each_diffusion_net_off_the_body(fbb):
     assert f".subckt pump_fbb_wells {' '.join(ports)} beta=20" in lines
     assert lines[-1] == ".ends pump_fbb_wells"
 
-    wanted = {(item.kind, item.body, net) for item in fbb for net in item.diffusion if net != item.body}
+    wanted = {(item.kind, item.body, net) for item in fbb if not item.in_substrate()
+              for net in item.diffusion if net != item.body}
     devices = [line.split() for line in lines if line.startswith("x")]
     assert len(devices) == len(wanted)
 
@@ -176,3 +177,67 @@ def test_main_refuses_the_netlist_with_2(capsys, netlist, message):
     assert out.out == ""
     assert out.err.startswith("junctions: ")
     assert message in out.err
+
+
+# Blocks
+
+MINI = REPOSITORY / "tests" / "cases" / "body_map" / "pump_mini" / "pump_mini.spice"
+MINI_MAP = MINI.parent / "body_map.txt"
+
+
+@pytest.fixture(scope="module")
+def mini():
+    return junctions.wells(MINI, map_path=MINI_MAP)
+
+
+def block_well(found, kind):
+    [match] = [item for item in found if item.block == "load_switch" and item.kind == kind]
+    return match
+
+
+def test_block_pmos_form_an_n_well_of_their_own(mini):
+    # XMP1 has one 1 um finger, 0.34 um2 of source on VOUT. XMP2 has four 1 um fingers, 1 x (2 x 0.34 + 0.38) =
+    # 1.06 um2 of source on VOUT and 1 x 4 x 0.38 / 2 = 0.76 um2 of drain on VLOAD.
+    well = block_well(mini, "pmos")
+    assert (well.name, well.stages) == ("load_switch pmos well on VOUT", ())
+    assert well.diffusion == {"VOUT": pytest.approx(1.4), "VLOAD": pytest.approx(0.76)}
+    assert junctions.junctions([well]) == [
+        Junction("VOUT", "VOUT", "load_switch pmos well on VOUT, p+ VOUT over the n-well"),
+        Junction("VLOAD", "VOUT", "load_switch pmos well on VOUT, p+ VLOAD over the n-well"),
+        Junction("GND", "VOUT", "load_switch pmos well on VOUT, substrate under the n-well"),
+    ]
+
+
+def test_block_nmos_on_the_substrate_net_have_one_junction_per_diffusion_net_off_it(mini):
+    well = block_well(mini, "nmos")
+    assert well.name == "load_switch nmos in the substrate"
+    assert well.diffusion == {"GND": pytest.approx(1.02), "VLOAD": pytest.approx(0.34)}
+    assert junctions.junctions([well]) == [
+        Junction("GND", "VLOAD", "load_switch nmos in the substrate, substrate over n+ VLOAD")]
+
+
+def test_inner_nets_of_a_block_are_listed_apart_from_the_diffusion(mini):
+    assert block_well(mini, "pmos").inner == ("XSW.G",)
+    assert block_well(mini, "nmos").inner == ("XSW.G", "XSW.MID", "XSW.NB")
+    assert not [net for item in mini for net in item.diffusion if "." in net]
+
+
+def test_substrate_nmos_get_no_bipolar(mini):
+    ports = read_netlist(MINI).subcircuit("pump_mini").ports
+    lines = junctions.bipolars("pump_mini", ports, mini).splitlines()
+    assert "* load_switch nmos in the substrate" not in lines
+    assert [line for line in lines if line.startswith("xnpn_GND")] == []
+    assert "xpnp_VOUT_VLOAD GND VOUT VLOAD pnpMPA a=0.76p ac=5.065p" in lines
+
+
+def test_the_pump_wells_and_port_nets_stay_beside_the_block(mini):
+    assert [item.name for item in mini] == ["stage-1 nmos well on VOUT", "load_switch pmos well on VOUT",
+                                            "load_switch nmos in the substrate", "stage-1 pmos well on GND"]
+    assert well(mini, "pmos", "GND").diffusion == {"VOUT": 25.8, "U1": 11.4, "D1": 11.4}
+    ports = read_netlist(MINI).subcircuit("pump_mini").ports
+    assert {net for item in mini for net in (item.body, *item.diffusion)} == set(ports) - {"CK", "CKB"}
+
+
+def test_the_load_switch_alone_gives_wells_named_for_its_block():
+    found = junctions.wells(REPOSITORY / "tests" / "cases" / "body_map" / "load_switch.spice", map_path=MAP)
+    assert [item.name for item in found] == ["load_switch pmos well on VOUT", "load_switch nmos in the substrate"]

@@ -142,7 +142,8 @@ def test_two_points_are_enough(tmp_path):
 def test_main_prints_the_phase_figures(tmp_path, capsys):
     wave = pump([3e-12] * 5, [2e-12] * 5)
     path = tmp_path / "bench.raw"
-    path.write_bytes(raw_bytes({"time": wave.time, **wave.vectors}))
+    # The load's sense source carries no charge here
+    path.write_bytes(raw_bytes({"time": wave.time, **wave.vectors, "i(vsense)": np.zeros_like(wave.time)}))
     assert measure.main(["phase", "--raw", str(path), "--cycles", "4"]) == 0
 
     figures = {name: float(value) for name, value in FIGURE.findall(capsys.readouterr().out)}

@@ -47,7 +47,7 @@ def labels(layout):
 
 
 def test_both_pumps_label_their_ports_and_probed_nodes(layouts):
-    assert labels(layouts["pump_fbb"]) == LABELS | {"V4", "U4", "D4"}
+    assert labels(layouts["pump_fbb"]) == LABELS | {"V4", "U4", "D4", "VLOAD"}
     assert labels(layouts["pump_twin"]) == LABELS
 
 

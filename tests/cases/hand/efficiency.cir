@@ -5,8 +5,9 @@
 * bench's 1 ns edges would lose 8 % less.
 .param vdd=0.4 period=100n edge=10p cycles=40
 Vin vin 0 {vdd}
-Vsense vin vout 0
-Rload vout 0 400k
+Vswitch vin vout 0
+Vsense vout vload 0
+Rload vload 0 400k
 
 Vck ck 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 Rck ck ck_load 1k
@@ -17,7 +18,7 @@ Cckb ckb_load 0 4p
 
 .tran 0.1n {cycles*period}
 .control
-save v(vin) v(ck) v(ckb) v(vout) i(vin) i(vck) i(vckb) i(vsense)
+save v(vin) v(ck) v(ckb) v(vout) v(vload) i(vin) i(vck) i(vckb) i(vsense)
 set filetype=binary
 run
 write bench.raw

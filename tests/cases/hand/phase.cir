@@ -8,10 +8,14 @@ Vckb ckb 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
 xstage vin ck ckb vpump stage cu=4p cd=2p
 Vpump vpump vout 0
 Vout vout 0 0.6
+* A load behind a second sense source, as in the phase bench: it takes 1.5 uA of the stage's charge past Vsense,
+* and only the sum of both sources gives the stage's charge.
+Vsense vpump vload 0
+Rload vload 0 400k
 
 .tran 0.1n {cycles*period}
 .control
-save v(ck) v(ckb) v(vout) i(vpump)
+save v(ck) v(ckb) v(vout) v(vload) i(vpump) i(vsense)
 set filetype=binary
 run
 write bench.raw
