@@ -83,7 +83,7 @@ spiceprefix=X
 C {lab_pin.sym} 1460 70 0 0 {name=l51 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1460 130 0 0 {name=l52 sig_type=std_logic lab=gate}
 C {isource.sym} 1460 100 0 0 {name=Iref value=0.92u}
-C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=50n edge=1n cycles=1200 steps=10
+C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=50n edge=1n cycles=1150 steps=10
 .tran \{period/steps\} \{cycles*period\} uic
 .control
 save v(vin) v(ck) v(ckb) v(vout) v(vload) v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4) i(vin) i(vck) i(vckb) i(vsense)

@@ -32,3 +32,28 @@ def test_a_deck_that_is_not_the_gain_bench_is_refused(tmp_path):
     (source / "cells.spice").write_text("")
     with pytest.raises(SystemExit, match="is not the gain deck"):
         iv.prepare(source, tmp_path / "run", 1.0)
+
+
+LAG_PATH = PATH.parent / "lag.py"
+LAG_SPEC = importlib.util.spec_from_file_location("switch_window_lag", LAG_PATH)
+lag = importlib.util.module_from_spec(LAG_SPEC)
+LAG_SPEC.loader.exec_module(lag)
+
+
+def test_the_release_level_is_read_from_the_switch_bench_log(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("v_on = 0.94\nv_off = 0.68\n")
+    assert lag.release_level(log) == 0.94
+
+
+@pytest.mark.parametrize("text", ["v_off = 0.68\n", "v_on = 0.94\nv_on = 0.95\n"], ids=["none", "two"])
+def test_a_log_without_one_release_level_is_refused(tmp_path, text):
+    log = tmp_path / "post.log"
+    log.write_text(text)
+    with pytest.raises(SystemExit, match="release levels, not one"):
+        lag.release_level(log)
+
+
+def test_a_missing_log_is_refused(tmp_path):
+    with pytest.raises(SystemExit, match="no such log"):
+        lag.release_level(tmp_path / "post.log")

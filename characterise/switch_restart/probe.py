@@ -29,7 +29,9 @@ VARIANTS = {
     "droop": ("0.92u", ["XMprobe_s xsw_lp xsw_lp VOUT VOUT sg13_lv_pmos w=0.3u l=1u",
                         "XMprobe_t xsw_gate VOUT xsw_lp VOUT sg13_lv_pmos w=0.6u l=0.5u",
                         "Cprobe_lp xsw_lp GND 200f"]),
+    "clocks_off_switch": ("0.92u", []),
 }
+CLOCKS = ("CK", "CKB")
 
 
 def prepare(name, folder):
@@ -48,11 +50,30 @@ def prepare(name, folder):
     (folder / "run.sp").write_text(deck)
 
     cells = (DECK / "cells.spice").read_text()
+    if name == "clocks_off_switch":
+        cells = ground_clock_coupling(cells)
     if added:
         if ".ends pump_fbb" not in cells:
             raise SystemExit(f"{DECK / 'cells.spice'} has no pump_fbb")
         cells = cells.replace(".ends pump_fbb", "\n".join(added) + "\n.ends pump_fbb", 1)
     (folder / "cells.spice").write_text(cells)
+
+
+def ground_clock_coupling(cells):
+    """Move every extracted capacitor between a clock and a node of the switch to ground."""
+    lines, moved = [], 0
+    for line in cells.splitlines():
+        fields = line.split()
+        if line.startswith("C") and len(fields) >= 4:
+            first, second = fields[1], fields[2]
+            if first in CLOCKS and second.startswith("xsw_") or second in CLOCKS and first.startswith("xsw_"):
+                node = second if first in CLOCKS else first
+                line = " ".join([fields[0], "GND", node, *fields[3:]])
+                moved += 1
+        lines.append(line)
+    if not moved:
+        raise SystemExit("no capacitor joins a clock to the switch, so there is nothing to move")
+    return "\n".join(lines) + "\n"
 
 
 def run(name, folder):
