@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {pump_fbb with 20 pF on VOUT and the 1 uA NMOS mirror on VLOAD, started from its settled state at slow_cold.} 80 -290 0 0 0.3 0.3 {}
-T {VIN and both clocks go away for 40 us after 5 us, and for 100 us once the pump has had 40 us to recover.} 80 -260 0 0 0.3 0.3 {}
+T {VIN and both clocks go away for 40 us after 5 us and return for the last 30 us.} 80 -260 0 0 0.3 0.3 {}
 T {The initial voltages are those of the extracted pump_fbb 50 ns before the end of a 1,200-cycle load bench run at slow_cold.} 80 -230 0 0 0.3 0.3 {}
-T {obelo.measure prints the mean VLOAD over the last 50 cycles before the second outage and before the end.} 80 -200 0 0 0.3 0.3 {}
+T {obelo.measure prints the mean VLOAD over the last 50 cycles.} 80 -200 0 0 0.3 0.3 {}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=power}
 C {lab_pin.sym} 80 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {vsource.sym} 80 0 0 0 {name=Vpower value="pwl(0 1 \{down1\} 1 \{down1+edge\} 0 \{up1\} 0 \{up1+edge\} 1 \{down2\} 1 \{down2+edge\} 0 \{up2\} 0 \{up2+edge\} 1)"}
+C {vsource.sym} 80 0 0 0 {name=Vpower value="pwl(0 1 \{down\} 1 \{down+edge\} 0 \{up\} 0 \{up+edge\} 1)"}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 sig_type=std_logic lab=clock}
 C {lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=0}
 C {vsource.sym} 200 0 0 0 {name=Vclock value="pulse(0 \{vdd\} \{delay\} \{edge\} \{edge\} \{period/2-edge\} \{period\})"}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1460 70 0 0 {name=l51 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1460 130 0 0 {name=l52 sig_type=std_logic lab=gate}
 C {isource.sym} 1460 100 0 0 {name=Iref value=0.92u}
 C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=50n edge=1n steps=10
-.param down1=5u up1=45u down2=85u up2=185u stop=225u
+.param down=5u up=45u stop=75u
 .tran \{period/steps\} \{stop\}
 .ic v(vout)=1.4300 v(vload)=1.4278 v(v1)=0.7364 v(v2)=1.0844 v(v4)=1.7399 v(u1)=0.3918 v(d1)=0.7374 v(u2)=0.7346 v(d2)=1.0861 v(u3)=1.0788 v(d3)=1.4308 v(u4)=1.3916 v(d4)=1.7557
 .control

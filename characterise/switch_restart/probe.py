@@ -1,4 +1,4 @@
-"""Probe runs on the restart bench's extracted deck at slow_cold, each a copy with one edit."""
+"""Probe runs on the 40 us restart bench's extracted deck at slow_cold, each a copy with one edit."""
 
 import argparse
 import shutil
@@ -39,9 +39,9 @@ def prepare(name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
 
-    # One outage only, and the switch's inner nodes saved
+    # 80 us, and the switch's inner nodes saved
     deck = (DECK / "run.sp").read_text()
-    deck = deck.replace("down2=85u up2=185u stop=225u", "down2=500u up2=600u stop=80u")
+    deck = deck.replace("up=45u stop=75u", "up=45u stop=80u")
     deck = deck.replace("Iref 0 gate 0.92u", f"Iref 0 gate {reference}")
     saved = " ".join(f"xdut.xsw_{node}" for node in SWITCH + (["lp"] if name == "droop" else []))
     deck = deck.replace("save v(vin) v(ck) v(vout) v(vload)", f"save v(vin) v(ck) v(vout) v(vload) {saved}")
