@@ -5,9 +5,11 @@ The first release plan was read for three kinds of failure: ordinary operation, 
 changes, and budgets. Cases 1 to 10 were worked with a schematic-level rebuild of the pump (ideal
 capacitors, the kit's PSP models) and an ideal-switch model. Cases 11 and 12 came from a second
 reading of the plan and were simulated with the decks in characterise/restart and
-characterise/well_bipolar. This table keeps each case, how severe it is, what the plan does about
-it, and the run that now covers it. A run that belongs to a later part of the plan is named as not
-built yet. The bench figures come from ``signoff run signoff/pump.toml`` on the extracted pumps
+characterise/well_bipolar. Cases 13 and 14 came from a reading of the plan with the load switch
+added, with short schematic-level cases at the kit corners. This table keeps each case, how
+severe it is, what the plan does about it, and the run that now covers it. A run that belongs to
+a later part of the plan is named as not built yet. The bench figures come from ``.ci/run`` at
+commit 2e5dc77, whose ``signoff run signoff/pump.toml`` ran every bench on the extracted cells
 (doc/benches.md).
 
 .. list-table::
@@ -29,7 +31,7 @@ built yet. The bench figures come from ``signoff run signoff/pump.toml`` on the 
        and scores fbb_gain, vout_1u and startup at each point. If no point holds all three, the
        gain row is carried out of reach with the bound above and three recorded attempts.
      - The gain bench in every sign-off run. At fast_hot it gives 1.020 (12.73 uA against
-       12.48 uA), at typical 1.739 and at slow_cold 6.98. The fbb_gain row stays on the pending
+       12.48 uA), at typical 1.734 and at slow_cold 6.95. The fbb_gain row stays on the pending
        list, and the sizing sweep in characterise/ is not built yet.
    * - 2
      - Six 4 pF capacitors on a common-centroid grid with a ring of full-size dummy units take
@@ -66,8 +68,8 @@ built yet. The bench figures come from ``signoff run signoff/pump.toml`` on the 
      - The row stays a stretch at its target. The datasheet states the estimate, and the sizing
        study records efficiency at every point.
      - The efficiency row of the load bench in every sign-off run, a stretch that gates nothing. It
-       gives 13.9 % at typical, 6.0 % at fast_hot and 0.56 % at slow_cold, where the pump does not
-       start into its load. The sizing sweep is not built yet.
+       gives 13.6 % at typical, 6.0 % at fast_hot and 58.4 % at slow_cold, where the pump now
+       starts into its load behind the load switch. The sizing sweep is not built yet.
    * - 6
      - At ss and -40 C, started from rest with the 1 uA sink on, VOUT fell below ground, the
        stage-2 NMOS well (body and ring on VOUT) was reverse-biased and the pump stayed dead.
@@ -77,8 +79,9 @@ built yet. The bench figures come from ``signoff run signoff/pump.toml`` on the 
      - Blocks a requirement.
      - Finding 11 gives the fix. No bench switches its load on, and the load bench starts from
        rest with a load of kit devices that conducts only above ground.
-     - The load bench at slow_cold in every sign-off run, where VOUT stays at 13 mV, and the
-       decks in characterise/restart.
+     - The load bench at slow_cold in every sign-off run, where the pump now starts from rest
+       with the load on VLOAD behind the load switch (case 11), and the decks in
+       characterise/restart.
    * - 7
      - A three-stage ring of 1 um LV inverters on the 0.4 V rail ran at 0.52 MHz at ss and -40 C,
        32 MHz at typical and 259 MHz at ff and 85 C. At 0.5 MHz the pump took 87 us to start
@@ -95,8 +98,8 @@ built yet. The bench figures come from ``signoff run signoff/pump.toml`` on the 
      - The planted fault halves a stage-1 capacitor. A bias-stage capacitor error is caught by
        LVS alone, and this table says so.
      - Two faults in every sign-off run. cap_halved halves C1U in the schematic and so in the
-       layout, and the mismatch row catches it at 147 % to 156 % over its 40 samples, against
-       1.7 % to 7.2 % without it. cap_halved_layout halves it in the layout only, and LVS of
+       layout, and the row mismatch_nominal, the phase bench's nominal run, catches it at 172 %
+       against 3.04 % without it. cap_halved_layout halves it in the layout only, and LVS of
        ``pump_fbb`` catches it.
    * - 9
      - Netgen merges parallel MIM units by area and by perimeter, each to 1 %. One 4 pF device in
@@ -114,8 +117,8 @@ built yet. The bench figures come from ``signoff run signoff/pump.toml`` on the 
        with this analysis and three recorded attempts, and the vertical bipolars that the models
        leave out are estimated with pnpMPA and a hand calculation.
      - The three forward-bias rows in every sign-off run, over every junction that obelo.junctions
-       derives from the netlist. The largest are 0.760 V in the load bench at typical, 0.692 V
-       in the settled gain bench at fast_hot and 0.764 V in the start-up bench at slow_cold. The
+       derives from the netlist. The largest are 0.765 V in the load bench at slow_cold, 0.688 V
+       in the settled gain bench at fast_hot and 0.763 V in the start-up bench at slow_cold. The
        rows stay on the pending list, and the forward-bias study is not built yet. ``pump_fbb``
        is laid out with the paper's map, which the body-map check in ``make`` holds to
        design/body_map.txt.
@@ -127,12 +130,13 @@ built yet. The bench figures come from ``signoff run signoff/pump.toml`` on the 
        stayed dead. The pump has no power-good output to hold a load off.
      - Blocks a requirement.
      - The load bench runs from rest with the 1 uA load connected, a load of kit devices that
-       conducts only above ground, and vout_1u stays pending until the pump starts into it. If no
-       sizing achieves that, ``pump_fbb`` gets a transistor-level load switch with undervoltage
-       release.
-     - The load bench in every sign-off run, with the NMOS mirror on VOUT from the first step.
-       VOUT stays at 13 mV at slow_cold and reaches 1.309 V at typical and 1.093 V at fast_hot.
-       The vout_1u row stays on the pending list until the load switch is in ``pump_fbb``.
+       conducts only above ground. ``pump_fbb`` gets a transistor-level load switch with
+       undervoltage release, powered from VOUT, and the load moves behind it to VLOAD.
+     - The load bench in every sign-off run, with the NMOS mirror on VLOAD from the first step
+       and the load switch in ``pump_fbb`` (doc/load_switch.md). VLOAD settles at 1.427 V at
+       slow_cold, 1.306 V at typical and 1.088 V at fast_hot, and vout_1u is met. The
+       planted fault switch_closed ties the pass device's gate to ground, and vout_1u catches it.
+       The restart bench at slow_cold misses both restart rows (the paragraph under this table).
    * - 12
      - The models leave out the vertical NPN of each isolated well (n+ emitter, p-well base,
        nBuLay collector on the body net) and the PNP of each n-well. With an NPN gain of 20 the
@@ -144,9 +148,48 @@ built yet. The bench figures come from ``signoff run signoff/pump.toml`` on the 
      - The load, gain and start-up benches in every sign-off run, which carry an NPN or a pnpMPA
        on every diffusion net of every well of both pumps at beta 20, derived from the netlists
        by obelo.junctions (doc/benches.md). characterise/well_bipolar reads the same cards.
+   * - 13
+     - Current that the switch draws while VOUT is low, and the load on each pumped node, take
+       start-up margin. At ss and -40 C with 3.6 pF and ideal capacitors, the pump reached 0.8 V
+       on 20 pF in 42.5 us alone, 47.8 us with a 50 nA sink, 46.1 us with 20 fF on each pumped
+       node, 52.3 us with both and 60.0 us with 50 nA and 50 fF. Near ground it delivered only
+       0.25 uA for 16.5 us.
+     - Blocks a requirement.
+     - The switch draws under 5 nA below 0.8 V at slow_cold and typical and under 50 nA at
+       fast_hot, where start-up takes a few microseconds. Each MIM's bottom plate sits on the
+       clock side, and the sizing study scores start-up with the switch and the extracted
+       pumped-node load.
+     - The startup row on the extracted ``pump_fbb`` with the switch in every sign-off run:
+       61.9 us at slow_cold against 61.0 us before the switch, 2.75 us at typical and
+       1.50 us at fast_hot. The switch bench's rows on the extracted ``load_switch``: below
+       0.8 V it draws 0.23 nA at slow_cold, 6.94 nA at typical, which misses the 5 nA and
+       stays on the pending list, and 27.4 nA at fast_hot.
+   * - 14
+     - The release window was first quoted at the loosest corner. With the beta-20 cards, VOUT
+       into 1 uA was 1.465 V at slow_cold, 1.322 V at typical and 1.109 V at fast_hot, so a
+       release level above 1.116 V never releases at fast_hot. The detector's levels move about
+       0.2 V from slow_cold to fast_hot, and at slow_cold the pump delivered 1.01 uA at 0.7 V.
+     - Minor.
+     - The window is stated per corner, and the switch bench's levels are judged against the
+       extracted pump at the same corner: V_on at least 0.1 V under the VOUT that the pump reaches
+       with the switch open, and V_off above the lowest VOUT at which it still delivers 1 uA and
+       the detector's current.
+     - The switch bench and the load bench at three corners in every sign-off run, and
+       characterise/switch_window. V_on is 1.270 V at slow_cold, 0.941 V at typical and
+       0.746 V at fast_hot, against open VOUT of 1.441 V, 1.306 V and 1.092 V.
+       V_off is 1.041 V at slow_cold, above the 0.841 V where the pump's current into
+       a held VOUT falls to 1.05 uA, and 0.683 V and 0.642 V at typical and fast_hot,
+       where the pump delivers over 8 uA from 0.5 V up.
 
 Two concerns came without numbers. An ABBA pair whose end diffusions both belong to one device
 loads U and D unequally, so the plan asks for equal drain diffusion in the extracted netlist of
 each pair, and the drain check in ``make`` holds every pair of both pumps to it. The FBB current
 figures left out the vertical bipolars of forward-biased wells, which the benches now carry
 (case 12).
+
+The reading behind cases 13 and 14 also ran a restart after an outage with an ideal switch that
+opens at V_off, and found that the pump recovered unloaded. The drawn switch does not open in
+time at slow_cold. Its NMOS mirrors sit near 0.24 V of gate drive there, and it stays released
+while VOUT falls at 50 mV/us under the load. After 40 us without VIN and clocks the pump sits near
+0.4 V with the load still on, and VLOAD ends at 0.049 V, or at 0.057 V after 100 us. The restart
+rows stay on the pending list, and doc/load_switch.md gives the probes.

@@ -7,17 +7,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from obelo.measure import read_raw  # noqa: E402
+from obelo.measure import average, read_raw  # noqa: E402
 
 DECK = ROOT / "build" / "signoff" / "pump.sim.restart" / "spec" / "restart" / "slow_cold"
 SPICEINIT = ROOT / "characterise" / ".spiceinit"
 SWITCH = ["gate", "x", "t", "nm", "pg"]
-TIMES = [4.0, 12.0, 20.0, 30.0, 44.9, 50.0, 60.0, 79.9]
+TIMES = [5.0, 12.0, 20.0, 30.0, 45.0, 50.0, 60.0, 80.0]
+WINDOW = 1e-6
 
 # Each variant: the load reference current, and the elements added inside pump_fbb.
 VARIANTS = {
@@ -85,12 +84,15 @@ def run(name, folder):
 
 
 def report(name, folder):
+    """Means over the microsecond, ten clock cycles, that ends at each time, since the nodes move within a cycle."""
     wave = read_raw(folder / "bench.raw")
+    vectors = ["vout", "vload", "i(vsense)", *(f"xdut.xsw_{node}" for node in SWITCH)]
     print(f"{name}")
-    print("  t (us)  " + " ".join(f"{node:>7s}" for node in ["vout", "vload", *SWITCH]))
+    print("  t (us)  " + " ".join(f"{label:>7s}" for label in ["vout", "vload", "iload", *SWITCH]))
     for time in TIMES:
-        index = max(int(np.searchsorted(wave.time, time * 1e-6)) - 1, 0)
-        values = [wave["vout"][index], wave["vload"][index]] + [wave[f"xdut.xsw_{node}"][index] for node in SWITCH]
+        stop = min(time * 1e-6, float(wave.time[-1]))
+        values = [average(wave.time, wave[vector], stop - WINDOW, stop) for vector in vectors]
+        values[2] *= 1e6
         print(f"  {time:6.1f}  " + " ".join(f"{value:7.3f}" for value in values))
 
 

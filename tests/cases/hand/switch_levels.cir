@@ -1,5 +1,5 @@
 * load_switch from its schematic netlist at typical, with the 1 uA NMOS mirror of the switch_ramp bench on VLOAD.
-* VOUT ramps to 1.6 V in 10 ms, holds for 1 ms and falls back in 10 ms, ten times slower than the bench, so that the
+* VOUT ramps to 1.6 V in 10 ms, holds for 1 ms and falls back in 10 ms, as in the bench, so that the
 * switch follows its DC levels. Each DC sweep then starts every point from the one before, so the sweep up from 0 V
 * stays open up to the release level and the sweep down from 1.6 V stays released down to the drop-out level.
 .lib cornerMOSlv.lib mos_tt

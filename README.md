@@ -5,7 +5,9 @@ transistor body is a net of its own. It draws an NMOS in a p-well isolated by nB
 body tap, n-ring and guard ring, an interdigitated cross-coupled pair with dummies, and a MIM
 capacitor array with a dummy ring. Its first release is a three-stage cross-coupled voltage-doubler
 start-up pump with forward body bias, beside a twin without it, signed off over corners and
-mismatch. The next release adds a ring oscillator that runs from the input rail and clocks the pump.
+mismatch. The pump with forward body bias holds a load switch with undervoltage release, which
+keeps its load off until VOUT has risen. The next release adds a ring oscillator that runs from
+the input rail and clocks the pump.
 
 The specification is `signoff/pump.limits.toml`, and the design notes are in doc/.
 
@@ -32,14 +34,14 @@ On a fresh machine, from the project's root:
 
 `make` writes netlists to build/netlist, layouts to build/gds, bench decks to build/bench and the
 sign-off's reports to build/signoff/pump. CI runs `.ci/run`, which installs what it uses, runs
-both and prints `signoff/pending`. On two cores it took 34 minutes, most of it in the benches and
-the faults (doc/benches.md).
+both and prints `signoff/pending`. On two cores it took 52 minutes at commit 2e5dc77, most of it
+in the benches and the faults (doc/benches.md).
 
 ## Layout
 
 | folder | holds |
 |---|---|
-| obelo/ | the library: kit access, device, cross-coupled pair, wells, capacitor array, netlist reader, checks, the benches' junctions and measurements |
+| obelo/ | the library: kit access, device and chain, cross-coupled pair, wells, capacitor array, block router, netlist reader, checks, the benches' junctions and measurements |
 | design/ | xschem schematics of the cells |
 | layout/ | one layout script per cell, which reads the cell's netlist |
 | benches/ | xschem benches of the specification's rows, and the well bipolar cards |

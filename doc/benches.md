@@ -1,17 +1,19 @@
 # Benches
 
-Four benches measure the specification's rows on the extracted `pump_fbb` and `pump_twin`. Each
-is an xschem schematic in benches/, netlisted by `make` into build/bench/, and entered as a
-[[bench]] in signoff/pump.toml, so that `signoff run` simulates it at typical, slow_cold and
-fast_hot on the netlists that it has just extracted. The phase bench also runs its 40 mismatch
-samples at typical.
+Seven benches measure the specification's rows and the project's own on the extracted
+`pump_fbb`, `pump_twin` and `load_switch`. Each is an xschem schematic in benches/, netlisted by
+`make` into build/bench/, and entered as a [[bench]] in signoff/pump.toml, so that `signoff run`
+simulates it on the netlists that it has just extracted, at typical, slow_cold and fast_hot or at
+the corners that its rows name. The phase bench also runs its 40 mismatch samples at typical.
 
 | bench | rows | what it runs | figures |
 |---|---|---|---|
-| load | vout_1u, forward_load, efficiency | `pump_fbb` from rest into 20 pF and the 1 uA load, 400 cycles | `vout`, `forward_v`, `efficiency_pct`, `iload_ua` |
+| load | vout_1u, forward_load, efficiency | `pump_fbb` from rest with 20 pF on VOUT and the 1 uA load on VLOAD, 1,100 cycles | `vout`, `forward_v`, `efficiency_pct`, `iload_ua`, `release_v`, `release_margin_v`, `release_us` |
 | gain | fbb_gain, forward_gain | `pump_fbb` and `pump_twin`, each VOUT held at 0.9 V by its own source, 200 cycles | `ratio`, `forward_v`, `fbb_ua`, `twin_ua` |
 | startup | startup, forward_startup | `pump_fbb` from rest onto 20 pF, 800 cycles | `time_us`, `forward_v` |
-| phase | mismatch | `pump_fbb` into 20 pF and the 1 uA load from its periodic steady state, 8 cycles | `mismatch_pct`, `charge_ck_fc`, `charge_ckb_fc` |
+| phase | mismatch, mismatch_nominal | `pump_fbb` into 20 pF and the 1 uA load from its periodic steady state, 8 cycles | `mismatch_pct`, `charge_ck_fc`, `charge_ckb_fc` |
+| switch_ramp | switch_current_low, switch_current_low_hot, switch_current_on, switch_drop | `load_switch` alone, VOUT ramped from 0 V to 1.6 V and back over 20,500 us, the 1 uA load on VLOAD | `v_on`, `v_off`, `hysteresis_v`, `i_low_na`, `i_rise_na`, `i_after_na`, `i_on_na`, `drop_mv` |
+| restart, restart_long | restart_40us, restart_100us | `pump_fbb` from its settled state at slow_cold, VIN and both clocks off for 40 us in one deck and for 100 us in the other, 750 and 1,350 cycles | `vload_40us`, `vload_100us` |
 
 ## Common parts
 
@@ -21,12 +23,13 @@ length and its largest time step are counts, `cycles` and `steps` a cycle, in it
 
 The load is an NMOS mirror of two 2 um by 10 um kit devices fed with 0.92 uA, as in
 characterise/restart. It conducts only above ground and draws 1.05 uA at 1.31 V at typical.
-Nothing switches it, so the load and start-up benches start the pump from rest with the load
-connected from the first step. Until the load switch exists, the load sits on VOUT.
+It sits on VLOAD, behind the load switch inside `pump_fbb`, and nothing else switches it, so the
+load bench starts the pump from rest with the load connected from the first step. The 20 pF
+output capacitor stays on VOUT. doc/load_switch.md describes the switch and its own benches.
 
 The ports V1, V2, V4 and every U and D of both pumps are labelled on Metal3 in the layout, so the
-benches reach those nodes on the extracted netlist. The load, gain and start-up decks attach the
-well bipolars there, a subcircuit for each pump (`pump_fbb_wells`, `pump_twin_wells`) with the NPN
+benches reach those nodes on the extracted netlist. The load, gain, start-up and restart decks
+attach the well bipolars there, a subcircuit for each pump (`pump_fbb_wells`, `pump_twin_wells`) with the NPN
 gain at the high estimate of 20.
 
 ## Junctions and well bipolars
@@ -63,12 +66,15 @@ before the end of the run, the period taken from CK's rising edges.
 
 | figure | computed as |
 |---|---|
-| `vout` | mean V(VOUT) over the last 100 cycles |
-| `efficiency_pct` | mean V(VOUT) times the load current over the mean power that VIN, CK and CKB deliver, over the last 100 cycles. ngspice gives a source's current into its positive terminal, so a source that delivers power carries a negative current |
+| `vout` | mean V(VLOAD) over the last 50 cycles, the load's side of the switch |
+| `efficiency_pct` | mean V(VLOAD) times the load current over the mean power that VIN, CK and CKB deliver, over the last 50 cycles. ngspice gives a source's current into its positive terminal, so a source that delivers power carries a negative current |
+| `release_v`, `release_us` | VOUT and time where VLOAD first rises through VOUT / 2 with VOUT above 0.1 V |
+| `release_margin_v` | mean V(VOUT) over the last 50 cycles less `release_v` |
 | `ratio` | mean current into Vfbb over the mean current into Vtwin, over the last 50 cycles |
 | `time_us` | first rising crossing of V(VOUT) through 0.8 V, interpolated between samples |
 | `forward_v` | largest V(p side) - V(n side) of any junction over the run, or over the last 50 cycles in the gain bench |
-| `mismatch_pct` | 100 times the difference of the mean charges through Vpump in a CK-high and a CKB-high half over their mean, halves from the rising to the falling crossing of each clock through its midpoint, over the last 6 cycles |
+| `mismatch_pct` | 100 times the difference of the mean charges that the pump delivers in a CK-high and a CKB-high half over their mean, each the charge through Vpump into the output capacitor and through Vsense into the load, halves from the rising to the falling crossing of each clock through its midpoint, over the last 6 cycles |
+| `vload_40us`, `vload_100us` | mean V(VLOAD) over the last 50 cycles before the next outage or the end of the run, named by the length of the outage before them. An outage is an interval with VIN under half its highest value |
 
 The gain bench starts both pumps near their held state (.ic), the stage outputs at values between
 those of the three corners, each U at its stage's input and each D at its output, because the
@@ -108,14 +114,18 @@ The kit devices of the forward-bias check are 400 in parallel, so that the junct
 
 | bench | cycles | steps a cycle | why |
 |---|---|---|---|
-| load | 400 | 20 | at typical VOUT reaches its final mean within 0.1 mV by 100 cycles, and at slow_cold the pump stays near 13 mV |
+| load | 1,100 | 10 | the switch releases at 94.5 us at slow_cold, 105 cycles before the window of the last 50 begins |
 | gain | 200 | 20 | from the initial voltages above, the ratio settles within the first 50 cycles at typical and fast_hot, and reads 3 % low at slow_cold (Results) |
 | startup | 800 | 20 | slow_cold reaches 0.8 V at 61 us |
 | phase | 8 | 600 | started from the steady state, each half carries its final charge from the first cycle |
+| switch_ramp | 20,500 steps of 1 us | | 0.16 mV a step, slow beside the detector's settling |
+| restart | 750 | 10 | 5 us settled, 40 us off, 30 us on |
+| restart_long | 1,350 | 10 | 5 us settled, 100 us off, 30 us on |
 
 The figures were compared at other step counts on the extracted `pump_fbb` at typical with
-`signoff sim`. In the load bench 10, 20 and 50 steps gave VOUT within 0.1 mV and efficiency within
-1 %. In the gain bench 20 steps gave a ratio 0.15 % under and a forward bias 21 mV under the
+`signoff sim`, before the load switch was added. In the load bench 10, 20 and 50 steps gave VOUT
+within 0.1 mV and efficiency within 1 %, so the load bench now takes 10 steps a cycle for its
+longer run. In the gain bench 20 steps gave a ratio 0.15 % under and a forward bias 21 mV under the
 figures of 100 steps, whose shorter steps catch more of each peak. The phase figure needs many
 steps, because the charge of a half is a small difference of large currents at the clock edges.
 On the nominal pump 300, 400, 600, 800 and 1200 steps gave 3.52 %, 3.75 %, 3.97 %, 4.00 % and
@@ -138,71 +148,117 @@ array's Metal4 tracks, tied to the ground trunk (doc/floorplan.md). It brought t
 down to 2.4 fF to 3.1 fF against 0.4 fF to 1.1 fF to CK, and the nominal mismatch to about 4 %.
 The rest passes through the gaps that the Metal4 spacing rule M4.f keeps around each track.
 
+### Initial voltages
+
+With the load switch in `pump_fbb` the phase bench's initial voltages were read again. We ran the
+phase deck, edited to 80 cycles of 400 steps, at typical on the extracted cells that
+`signoff sim signoff/pump.toml load` wrote at commit 15087b5, from the initial voltages of the
+pump without the switch, and took the voltages at the end of the last CK-low half. VOUT settled
+at 1.3455 V with V4 at 1.676 V, and the deck now starts there.
+
+The pump has two settled states at typical. The load bench, from rest, settles at a VOUT of
+1.303 V with the bias stage's V4 at 1.579 V, and stays there from 40 us to 120 us. The phase
+deck started from those voltages went to the upper state, 1.346 V with V4 at 1.676 V, within
+1 us, with 10 steps a cycle as with 400. The upper state holds 43 mV more at the same 1 uA. The
+phase bench measures its ratio of the two halves' charges in the upper state, which its own deck
+reaches, while the load bench and every run from rest sit in the lower one. We have not found
+what sets the bias stage in one state or the other.
+
 ## Results
 
-These figures come from `.ci/run` on a fresh clone of main at commit cdb4c03, run on two cores.
+These figures come from `.ci/run` on a fresh clone of main at commit 2e5dc77, run on two cores.
 `signoff run signoff/pump.toml` simulated every bench on the netlists that it had extracted from
-the layouts just built. The mismatch row holds in every sample, and every other row but
-core_area misses at one corner at least. signoff/pending lists each with its figure.
+the layouts just built. vout_1u, mismatch and core_area hold. Every other row of the
+specification misses at one corner at least, and signoff/pending lists each with its figure.
 
 | row | limit | typical | slow_cold | fast_hot | worst margin |
 |---|---|---|---|---|---|
-| vout_1u | at least 0.9 V | 1.309 V | 0.013 V | 1.093 V | -0.887 V at slow_cold |
-| fbb_gain | at least 1.2 | 1.739 | 6.98 | 1.020 | -0.180 at fast_hot |
-| startup | at most 50 us | 2.71 us | 61.0 us | 1.45 us | -11.0 us at slow_cold |
-| forward_load | at most 0.45 V | 0.760 V | 0.387 V | 0.726 V | -0.310 V at typical |
-| forward_gain | at most 0.45 V | 0.680 V | 0.676 V | 0.692 V | -0.242 V at fast_hot |
-| forward_startup | at most 0.45 V | 0.761 V | 0.764 V | 0.726 V | -0.314 V at slow_cold |
-| mismatch | at most 10 % in each of 40 samples | 1.72 % to 7.22 %, median 3.72 % | | | +2.78 % |
+| vout_1u | at least 0.9 V | 1.306 V | 1.427 V | 1.088 V | +0.188 V at fast_hot |
+| fbb_gain | at least 1.2 | 1.734 | 6.95 | 1.020 | -0.180 at fast_hot |
+| startup | at most 50 us | 2.75 us | 61.9 us | 1.50 us | -11.9 us at slow_cold |
+| forward_load | at most 0.45 V | 0.761 V | 0.765 V | 0.723 V | -0.315 V at slow_cold |
+| forward_gain | at most 0.45 V | 0.678 V | 0.675 V | 0.688 V | -0.238 V at fast_hot |
+| forward_startup | at most 0.45 V | 0.761 V | 0.763 V | 0.723 V | -0.313 V at slow_cold |
+| mismatch | at most 10 % in each of 40 samples | 0.79 % to 5.18 %, median 3.46 % | | | +4.82 % |
 | core_area | at most 30,000 um2 | 27,524 um2 | | | +2,476 um2 |
-| efficiency (stretch) | at least 50 % | 13.9 % | 0.56 % | 6.0 % | -49.4 % at slow_cold |
+| efficiency (stretch) | at least 50 % | 13.6 % | 58.4 % | 6.0 % | -44.0 % at fast_hot |
 
-At slow_cold the pump started from rest into its load stays at 13 mV, as characterise/restart
-found at schematic level. There the load takes 0.17 uA, and the largest forward bias comes at the first
-clock edge. The pump reaches 0.8 V there in 61.0 us without the load, against 42.5 us at
-schematic level. By the rule of design review finding 13 the wiring of 72 fF to 105 fF on each
-pumped node is worth 13 us to 19 us (doc/floorplan.md), while the well bipolars moved the
-schematic start-up by 0.1 us (characterise/well_bipolar). The gain ratio at fast_hot is
-12.72 uA over 12.48 uA. At slow_cold the twin holds only 0.17 uA at 0.9 V, and its V2 is still
-settling at the end of the run. A run of 1,000 cycles from rest with `signoff sim` gave 7.20 there, 3 % above the 6.98
-of 200 cycles, which changes no verdict.
+The project's own rows are these. doc/load_switch.md gives the switch's figures in full.
+
+| row | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| switch_current_low, switch_current_low_hot | at most 5 nA, 50 nA at fast_hot | 6.94 nA | 0.23 nA | 27.4 nA |
+| switch_current_on | at most 50 nA | 33.2 nA | 23.8 nA | 72.7 nA |
+| switch_drop | at most 10 mV | 3.38 mV | 1.71 mV | 3.50 mV |
+| mismatch_nominal | at most 10 % | 3.04 % | | |
+| restart_40us | at least 0.9 V | | 0.049 V | |
+| restart_100us | at least 0.9 V | | 0.057 V | |
+
+With the load switch the pump starts from rest into its load at every corner. The switch
+releases at 13.8 us at typical, 94.5 us at slow_cold and 11.0 us at fast_hot, and the mean VLOAD
+then sits 1.6 mV to 4.6 mV under the mean VOUT. At slow_cold the pump, no longer loaded while VOUT is low, reaches 1.43 V
+and converts 58.4 % of its input power, the one corner where the stretch row holds. The pump
+reaches 0.8 V at slow_cold in 61.9 us without the load, 0.9 us later than before the switch, and
+against 42.5 us at schematic level. By the rule of design review finding 13 the wiring of 73 fF
+to 106 fF on each pumped node is worth 13 us to 19 us (doc/floorplan.md), while the well bipolars
+moved the schematic start-up by 0.1 us (characterise/well_bipolar). The gain ratio at fast_hot is
+12.73 uA over 12.48 uA. At slow_cold the twin holds only 0.17 uA at 0.9 V, and its V2 is still
+settling at the end of the run. A run of 1,000 cycles from rest with `signoff sim`, before the
+switch, gave 7.20 there, 3 % above the 6.98 of 200 cycles then, which changes no verdict.
 
 The largest forward bias lies on the stage-1 PMOS well on ground under U1 in the load and
 start-up benches, and on the stage-3 NMOS well on V4 over U3 or the same stage-1 well in the gain
 bench. These are the two junctions of design review finding 10.
 
-The planted fault cap_halved halves C1U in the schematic, and so in the layout. Its mismatch is
-147 % to 156 % over the 40 samples, against 7.22 % at most without it, and the row fails as it
-must.
+The planted fault cap_halved halves C1U in the schematic, and so in the layout. It is held to
+mismatch_nominal, the phase bench's nominal run, so that the fault reruns one phase run where the
+mismatch row would rerun 40. The nominal mismatch is 172 % with it, against 3.04 % without, and
+the row fails as it must. The planted fault switch_closed ties the gate of the switch's pass
+device to ground in the schematic, and so in the layout. The pump then starts from rest into its
+load, VLOAD stays at 0.035 V at slow_cold, and vout_1u fails there as it must, while it holds at
+typical (1.306 V) and fast_hot (1.088 V).
 
 ## Time
 
-signoff ran two simulations at a time on the two cores. The times are those of each run, from its
-deck to the end of its post script.
+signoff ran two simulations at a time on the two cores, in the order of the rows, and ran DRC,
+extraction and LVS beside the first load runs. The times are those of each run, from its deck to
+the end of its post script, in the CI run of the results above.
 
 | bench | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| load (400 cycles) | 143 s | 120 s | 131 s |
-| gain (200 cycles, two pumps) | 129 s | 117 s | 143 s |
-| startup (800 cycles) | 221 s | 181 s | 194 s |
-| phase (8 cycles, each of 40 samples) | 15 s to 26 s, median 19 s | | |
+| load (1,100 cycles) | 412 s | 385 s | 406 s |
+| gain (200 cycles, two pumps) | 163 s | 153 s | 145 s |
+| startup (800 cycles) | 294 s | 229 s | 322 s |
+| phase (8 cycles, each of 40 samples) | 21 s to 35 s, median 30 s | | |
+| phase, nominal pump | 26 s | | |
+| switch_ramp | 17 s | 17 s | 19 s |
+| restart (750 cycles) | | 160 s | |
+| restart_long (1,350 cycles) | | 225 s | |
 
-The faults took 853 s, most of it the 40 samples of the phase bench that cap_halved reruns on a
-single core.
+The faults took 981 s. Most of it went to switch_closed, whose load runs with the switch closed
+took 606 s at typical, 605 s at slow_cold and 367 s at fast_hot, the last one alone on its core.
 
 ## CI time
 
-The plan's budget was an estimate until the benches ran on the extracted pumps. The same CI run
-gives these times, which `.ci/run` prints for each step and signoff for each check.
+The same CI run gives these times, which `.ci/run` prints for each step and signoff for each
+check.
 
 | step | budget in the plan | measured |
 |---|---|---|
-| install, tests and build | 10 min | 59 s (10 s, 30 s and 19 s) |
-| DRC, LVS and extraction of six cells | 5 min | 122 s, beside the benches |
-| load, gain and start-up benches at three corners | 14 min | 784 s from the first run to the last |
-| 40 samples of the phase bench | 5 min | 488 s, partly beside the start-up runs |
-| faults | 15 min | 853 s |
-| whole run | 60 min | 2,015 s (33.6 min) |
+| install, tests and build | 10 min | 76 s (9 s, 41 s and 26 s) |
+| DRC, LVS and extraction of seven cells | 5 min | 388 s, beside the load runs |
+| load, gain and start-up benches at three corners | 14 min | 1,407 s from the first run to the last |
+| 40 samples of the phase bench | 5 min | 738 s, partly beside the start-up runs |
+| switch and restart benches | | 246 s from the first run to the last, beside the last phase samples |
+| faults | 15 min | 981 s |
+| whole run | 60 min | 3,144 s (52.4 min) |
 
-The spec check took 1,088 s in all. The load switch's bench and the restart bench of the next
-issue have 26 minutes left for them.
+The spec check took 2,070 s in all. The last CI run recorded here before the switch, at commit
+cdb4c03, took 2,015 s, and the switch's benches and fault account for most of the 1,129 s since.
+The load bench grew from 400 cycles of 20 steps to 1,100 cycles of 10 steps, because the switch
+releases at 94.5 us at slow_cold, and its three runs took 1,203 s against 394 s. The switch bench
+took 53 s, the restart decks 385 s, the nominal phase run 26 s and the switch_closed fault's load
+runs 1,578 s, while cap_halved reruns one phase run where it reran the 40 samples. A first
+arrangement with both outages in one deck, whose rows signoff started last, took 3,664 s
+(61.1 min) at commit 70d24ea, over the budget. Each outage now has a deck of its own, and the two
+decks run side by side. Little room is left for more benches at three corners.

@@ -29,7 +29,8 @@ capacitors in the same cells.
 | bottom plates | Metal4 tracks under each column, down to one Metal3 bus for CK and one for CKB under the ring's bottom strip |
 | wells | one row under rows 1 and 2, from the left: stage-1 NMOS, stage-1 PMOS, stage-2 PMOS, stage-3 NMOS, stage-3 PMOS, stage-2 NMOS, bias PMOS |
 | U(k) trunks | Metal3, above the row, each from its drain tracks to its lane |
-| D(k) and node trunks | Metal3, below the row in a fixed order (D1 to D4, VIN, V1, V2, VOUT, V4), ground lowest over the array's dummy corner and on under the whole bottom row |
+| D(k) and node trunks | Metal3, below the row in a fixed order (D1 to D4, VIN, V1, V2, VOUT, V4, VLOAD), ground lowest over the array's dummy corner and on under the whole bottom row |
+| load switch | `pump_fbb` only, above the U trunks under the CK rows, its ports dropping on Metal3 to their trunks right of the last well |
 | shield | Metal4 on ground over the ground trunk and the trunks of VIN, V1, V2, VOUT and V4, between the array's Metal4 tracks, with Via3 to the ground trunk |
 | drops | Metal2, from each drain track, source bar and body ring straight up or down to its trunk |
 
@@ -41,6 +42,36 @@ only in the body wiring, the bias stage, and the two lanes and trunks of the bia
 
 Each isolated well's n-ring is tied to its body net by the body's drop, which takes a Via1 on both
 rings. The stage-1 PMOS n-well of the FBB pump is on ground, like its guard ring.
+
+## Load switch
+
+`pump_fbb` holds the load switch (doc/load_switch.md) as an instance of its block, which
+`obelo.pump.build` places 2 um above the topmost U trunk, inside the area that the wells leave free
+under the array. There it lies under the two inner rows of capacitors, whose bottom plates carry
+CK. Its VOUT, VLOAD and GND leave the block on Metal3 and drop to their trunks 4 um right of the
+last well, past the end of the wells' Metal1 and Metal2. VLOAD has a trunk of its own below the
+row, beside VOUT, which the Metal4 shield covers with the other steady trunks, and it is labelled
+there. The core area is unchanged at 27,524 um2.
+
+The switch's nodes couple more to CK than to CKB. In the extracted `pump_fbb` that
+`signoff sim signoff/pump.toml restart --corner slow_cold` used at commit 15087b5, the sums of the
+capacitors between each node and the clocks are these.
+
+| node | to CK | to CKB | to ground |
+|---|---|---|---|
+| NM | 12.1 fF | 1.5 fF | 25.1 fF |
+| PG | 7.5 fF | 8.8 fF | 33.0 fF |
+| NN | 6.6 fF | 4.3 fF | 29.3 fF |
+| X | 8.2 fF | 1.2 fF | 16.8 fF |
+| GATE | 8.2 fF | 1.1 fF | 9.8 fF |
+| T | 6.7 fF | 1.1 fF | 6.8 fF |
+| ST | 10.1 fF | 1.4 fF | 10.4 fF |
+
+Each CK edge kicks these nodes by tens of millivolts and the next edge, 50 ns later, kicks them
+back, far faster than the detector's nanoampere branches respond. The restart probe with every one of these capacitors moved
+to ground behaved as the drawn switch did (doc/load_switch.md), so the coupling does not explain
+the restart rows. A Metal4 shield over the block, between the array's tracks, is left for the
+second floorplan.
 
 ## Shield over the steady trunks
 
@@ -140,25 +171,25 @@ on a copy of `pump_fbb` with the old corner stack drawn in, found 16 edge pairs 
 ## Pumped-node parasitics
 
 `python3 characterise/floorplan/node_capacitance.py build/signoff/pump/netlists/pump_fbb.spice --cell pump_fbb`
-sums the extracted wiring capacitance on each pumped node after `make`, split by how the net at
-the other end swings. U nodes swing with CK and D nodes with CKB. A capacitor to a node of the
-same phase carries no charge over a cycle, one to a steady node or to ground carries the swing,
-and one to the other phase carries twice the swing. The load column counts them so, as the steady
-and ground capacitance plus twice the antiphase capacitance. Its sum over every capacitor of the
-cell, 1,471.34 fF for `pump_fbb`, equals signoff's figure pump_fbb.wiring_fF of the same run.
+sums the extracted wiring capacitance on each pumped node, split by how the net at the other end
+swings. U nodes swing with CK and D nodes with CKB. A capacitor to a node of the same phase
+carries no charge over a cycle, one to a steady node or to ground carries the swing, and one to
+the other phase carries twice the swing. The load column counts them so, as the steady and ground
+capacitance plus twice the antiphase capacitance. The table comes from the netlist that the CI
+run at commit 2e5dc77 extracted, with the load switch in the cell.
 
 | node | in phase | antiphase | GND | steady | total | load |
 |---|---|---|---|---|---|---|
-| U1 | 82.3 fF | 20.8 fF | 34.4 fF | 19.4 fF | 156.9 fF | 95.4 fF |
-| D1 | 82.7 fF | 23.0 fF | 40.2 fF | 18.8 fF | 164.8 fF | 105.1 fF |
-| U2 | 99.6 fF | 17.1 fF | 15.9 fF | 22.6 fF | 155.3 fF | 72.8 fF |
-| D2 | 101.8 fF | 16.6 fF | 23.3 fF | 21.4 fF | 163.2 fF | 78.1 fF |
-| U3 | 86.0 fF | 17.7 fF | 28.3 fF | 22.6 fF | 154.6 fF | 86.3 fF |
-| D3 | 84.5 fF | 16.1 fF | 36.6 fF | 21.5 fF | 158.7 fF | 90.3 fF |
-| U4 | 25.9 fF | 10.5 fF | 10.9 fF | 7.2 fF | 54.6 fF | 39.2 fF |
-| D4 | 21.5 fF | 6.5 fF | 15.1 fF | 7.3 fF | 50.4 fF | 35.4 fF |
+| U1 | 83.2 fF | 20.0 fF | 34.2 fF | 19.9 fF | 157.3 fF | 94.1 fF |
+| D1 | 82.2 fF | 23.4 fF | 40.4 fF | 19.1 fF | 165.1 fF | 106.2 fF |
+| U2 | 100.0 fF | 16.8 fF | 16.0 fF | 23.1 fF | 155.8 fF | 72.6 fF |
+| D2 | 101.5 fF | 16.9 fF | 23.6 fF | 21.8 fF | 163.8 fF | 79.3 fF |
+| U3 | 86.3 fF | 17.3 fF | 27.8 fF | 23.3 fF | 154.7 fF | 85.8 fF |
+| D3 | 84.1 fF | 16.4 fF | 36.9 fF | 21.7 fF | 159.2 fF | 91.4 fF |
+| U4 | 26.1 fF | 10.4 fF | 10.7 fF | 7.7 fF | 54.7 fF | 39.1 fF |
+| D4 | 21.4 fF | 6.6 fF | 15.0 fF | 7.7 fF | 50.6 fF | 35.9 fF |
 
-The twin's six nodes carry 77 fF to 106 fF of load.
+The twin's six nodes carry 77 fF to 110 fF of load in the same run.
 
 The bands halve this load. The first layout of the pumps (commit d638738) mixed U and D units in
 every row, as the common-centroid assignment gives without bands. Its TopMetal2 tracks then ran
@@ -168,8 +199,9 @@ bands, no row holds both phases, and the two phases meet only across two row gap
 the lanes of U4 and D1.
 
 The start-up bench now carries these figures. On the extracted `pump_fbb` with the well bipolars
-it reaches 0.8 V at slow_cold in 61.0 us, against a schematic-level 42.5 us and the limit of
-50 us (doc/benches.md). Design review finding 13 puts about 3.6 us of start-up at slow_cold on each
-20 fF on every pumped node, so 72 fF to 105 fF of load accounts for 13 us to 19 us of that. The
+and the load switch it reaches 0.8 V at slow_cold in 61.9 us, against a schematic-level 42.5 us
+and the limit of 50 us (doc/benches.md). Design review finding 13 puts about 3.6 us of start-up at
+slow_cold on each 20 fF on every pumped node, so 73 fF to 106 fF of load accounts for 13 us to
+19 us of that. The
 rest of the load is mostly the Metal3 trunks, which run from the wells at the left to the lanes at
 the right, up to 200 um long.

@@ -227,17 +227,63 @@ for each body net and kind, each isolated well with its n-ring on its body net.
 | CK, CKB | clocks, on the bottom plates |
 | VOUT | output, V3 |
 | GND | substrate, guard rings and the dummy ring |
+| VLOAD | `pump_fbb` only, the load's rail behind the load switch |
 
 V1, V2, every U(k) and D(k), and in `pump_fbb` V4, U4 and D4 are labelled on their Metal3 trunks
-so that a bench can probe them in the extracted netlist. Both pumps pass DRC, LVS and extraction
+so that a bench can probe them in the extracted netlist. `pump_fbb` holds the load switch as an
+instance of its block, placed above the U trunks and joined to VOUT, VLOAD and GND by Metal3 drops
+(doc/floorplan.md). Both pumps pass DRC, LVS and extraction
 in `signoff run signoff/pump.toml`, and the drain check holds their pairs.
+
+## Chain
+
+`obelo.device.chain` draws fingers of one diffusion in series with their gates tied, which the
+load switch uses as long pseudo-resistors. It is one PCell device of as many fingers as the chain
+has members, with no metal of ours on the strips between fingers, so that each finger's drain is
+the next one's source. A stub of Metal1 lengthens each inner strip to the least area that M1.d
+asks. `obelo.block.chains` finds the chains in a netlist: single-finger devices of one kind, w, l,
+gate and body, joined drain to source through nets that reach nothing else and are no port.
+
+| terminal | metal | where |
+|---|---|---|
+| gate | Metal1 | a bar above the fingers |
+| end | Metal1 | a bar under each end strip, one on each outer net |
+| body | Metal1 | a contacted tap column at each end |
+
+## Substrate row
+
+`obelo.wells.substrate_row` places NMOS devices and chains whose bodies are on ground in a row in
+the substrate, inside one contacted p+ tap ring on ground. The ring keeps the same distance from
+the n+ diffusion as the body tap of an isolated well. Its terminal is `guard`.
+
+## Blocks
+
+`obelo.block.block` draws a small block from its schematic netlist. The PMOS, which must share one
+body net, go into n-wells and the NMOS, whose bodies must be on ground, into substrate rows. A row
+is at most 140 um wide, and each row gets a channel of Metal3 tracks above it, the last one below
+it too. Gates drop on Metal2 to the channel above their row, and drains, sources, chain ends and
+rings drop to the channel below. A net found in more than one channel is carried between them on
+a Metal2 riser right of the rows. Each port leaves on its track in the bottom channel.
+
+Drops of different nets keep 0.65 um between centres (Metal2 space included), so the router
+spreads drains along their bars and moves a gate drop that would cross a Metal2 drain bar. The
+router refuses a PMOS body on a second net, an NMOS body off ground, a port that reaches no device
+and a terminal whose role it cannot route, and names the block.
+
+`load_switch` is drawn by layout/load_switch.py with this router from design/load_switch.sch
+(doc/load_switch.md). As `make` builds it, it is 151.4 um by 56.0 um, with its 19 PMOS (two of
+the chains among them) in two n-well rows on VOUT and its 10 NMOS in one substrate row. It passes
+DRC, LVS and extraction in `signoff run signoff/pump.toml` alone, and the guard-ring check holds
+it.
 
 ## Body-map check
 
 `python3 -m obelo.checks.body_map NETLIST ...` runs in `make` on the schematic netlists of both
-pumps. The map is one table, design/body_map.txt, which gives each switch's body net by cell,
+pumps and of `load_switch`. The map is one table, design/body_map.txt, which gives each switch's body net by cell,
 kind and stage. A switch belongs to stage k when its drain or source is U(k) or D(k), so the check
-reads the stage from the netlist and never from instance names. It reports a switch whose body
+reads the stage from the netlist and never from instance names. The check reads each netlist
+flat, and a row whose stage is a block's name holds every device inside that block, so the load
+switch's PMOS are held to VOUT and its NMOS to ground in `pump_fbb` as in the cell alone. It reports a switch whose body
 differs from its row, a switch with no stage or on two stages, a switch without a row, a row
 without a switch, and any device that is neither a known MOSFET nor a cap_cmim. A missing or
 garbled netlist or map, a netlist with an `.include` line, and a cell without rows fail with
