@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pump_fbb with 20 pF on VOUT and the 1 uA NMOS mirror on VLOAD, started from its settled state at slow_cold.} 80 -290 0 0 0.3 0.3 {}
-T {VIN and both clocks go away for 40 us after 5 us and return for the last 30 us.} 80 -260 0 0 0.3 0.3 {}
+T {VIN and both clocks go away for 40 us after 5 us and return for the last 30 us. make writes the restart_long deck from this one with 100 us.} 80 -260 0 0 0.3 0.3 {}
 T {The initial voltages are those of the extracted pump_fbb 50 ns before the end of a 1,200-cycle load bench run at slow_cold.} 80 -230 0 0 0.3 0.3 {}
 T {obelo.measure prints the mean VLOAD over the last 50 cycles.} 80 -200 0 0 0.3 0.3 {}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=power}

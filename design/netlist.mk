@@ -25,5 +25,10 @@ build/netlist/%.spice: design/%.sch
 build/bench/%.spice: benches/%.sch $(wildcard design/*.sym design/*.sch benches/*.sym)
 	$(call xschem_netlist,0,bench_$*)
 
+# The 100 us restart deck is the 40 us deck with a longer outage, so that both start from the same state.
+build/bench/restart_long.spice: build/bench/restart.spice
+	sed 's/^\.param down=5u up=45u stop=75u$$/.param down=5u up=105u stop=135u/' $< > $@
+	@grep -q '^\.param down=5u up=105u stop=135u$$' $@ || { echo "$< has no 40 us outage to lengthen" >&2; rm -f $@; exit 1; }
+
 # pump_fbb places the load switch, whose schematic and symbol it netlists too
 build/netlist/pump_fbb.spice: design/load_switch.sch design/load_switch.sym

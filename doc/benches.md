@@ -13,7 +13,7 @@ the corners that its rows name. The phase bench also runs its 40 mismatch sample
 | startup | startup, forward_startup | `pump_fbb` from rest onto 20 pF, 800 cycles | `time_us`, `forward_v` |
 | phase | mismatch, mismatch_nominal | `pump_fbb` into 20 pF and the 1 uA load from its periodic steady state, 8 cycles | `mismatch_pct`, `charge_ck_fc`, `charge_ckb_fc` |
 | switch_ramp | switch_current_low, switch_current_low_hot, switch_current_on, switch_drop | `load_switch` alone, VOUT ramped from 0 V to 1.6 V and back over 20,500 us, the 1 uA load on VLOAD | `v_on`, `v_off`, `hysteresis_v`, `i_low_na`, `i_rise_na`, `i_after_na`, `i_on_na`, `drop_mv` |
-| restart, restart_long | restart_40us, restart_100us | `pump_fbb` from its settled state at slow_cold, VIN and both clocks off for 40 us in one deck and for 100 us in the other, 750 and 1,350 cycles | `vload_40us`, `vload_100us` |
+| restart, restart_long | restart_40us, restart_100us | `pump_fbb` from its settled state at slow_cold, VIN and both clocks off for 40 us in one deck and for 100 us in the other, which make writes from the first, 750 and 1,350 cycles | `vload_40us`, `vload_100us` |
 
 ## Common parts
 

@@ -62,9 +62,10 @@ and down on the same schematic switch at typical. At commit 2e5dc77 its deck gav
 
 ## Restart
 
-benches/restart.sch and benches/restart_long.sch start `pump_fbb` from its settled state at
-slow_cold, with 20 pF on VOUT and the 1 uA load on VLOAD. After 5 us, VIN and both clocks go away
-for 40 us in the first and for 100 us in the second, and each run ends 30 us after they return.
+The restart benches start `pump_fbb` from its settled state at slow_cold, with 20 pF on VOUT and
+the 1 uA load on VLOAD. After 5 us, VIN and both clocks go away for 40 us in benches/restart.sch,
+and each run ends 30 us after they return. make writes the restart_long deck from the restart deck
+with a 100 us outage, so that both start from the same initial voltages.
 `python3 -m obelo.measure restart --cycles 50` prints the mean VLOAD over the last 50 cycles,
 named by the length of the outage before them (`vload_40us`, `vload_100us`). The rows
 restart_40us and restart_100us hold both to at least 0.9 V at slow_cold only, for the CI time
