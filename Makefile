@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-CELLS := isowell_test xpair_test caparray_test pump_stage load_switch pump_fbb pump_twin
+CELLS := isowell_test xpair_test caparray_test moscap_test pump_stage load_switch pump_fbb pump_twin
 # cells whose cross-coupled pairs the drain check holds to their finger geometry
 PAIR_CELLS := xpair_test pump_stage pump_fbb pump_twin
 # cells whose switches the body-map check holds to design/body_map.txt

@@ -26,15 +26,21 @@ def isolated_well(kit, layout, specs, body, ring, guard, name="isowell"):
     if guard in (body, ring):
         raise ParameterError(f"the guard {guard} must differ from the body {body} and the ring {ring}")
 
+    cell = layout.create_cell(name)
+    terminals = _row(kit, layout, cell, specs)
+    terminals += isolation_rings(kit, cell, cell.bbox(), body, ring, guard)
+    return Primitive(cell, terminals)
+
+
+def isolation_rings(kit, cell, inner, body, ring, guard):
+    """Draw around the box inner a p+ body tap ring, an n-ring on nBuLay and a p+ guard ring. Returns their
+    terminals, each ring's bottom side."""
     tap_gap = snap_up(nm(kit.rule("pSD_b")) + IMPLANT_ENCLOSURE + 50, 50)
     # nmosi.b asks 1.24 um of nBuLay around the body tap, and the nBuLay ends 0.65 um past the NWell's inner edge.
     tap_to_ring = snap_up(max(_um(kit.params["nmosi_c"]), _um(kit.params["nmosi_b"]) - (RING_WIDTH - BURIED_INSET)),
                           50)
-
-    cell = layout.create_cell(name)
     draw = Drawing(kit, cell)
-    terminals = _row(kit, layout, cell, specs)
-    inner = cell.bbox()
+    terminals = []
 
     # body tap ring
     taps = inner.enlarged(tap_gap + TAP_WIDTH, tap_gap + TAP_WIDTH)
@@ -54,7 +60,7 @@ def isolated_well(kit, layout, specs, body, ring, guard, name="isowell"):
     outer = well_outer.enlarged(RING_TO_GUARD + GUARD_WIDTH, RING_TO_GUARD + GUARD_WIDTH)
     _tap_ring(kit, draw, outer, GUARD_WIDTH, p_type=True, implant_enclosure=IMPLANT_ENCLOSURE)
     terminals.append(Terminal(guard, "Metal1", _ring_side(outer, GUARD_WIDTH), "guard"))
-    return Primitive(cell, terminals)
+    return terminals
 
 
 def n_well(kit, layout, specs, body, guard, name="nwell"):

@@ -77,6 +77,31 @@ def test_guard_ring_without_contacts(kit, check):
     assert findings(lines) == [f"guard ring of {WELL} has no contacts under Metal1"]
 
 
+def test_capacitor_as_built_passes(kit, check):
+    layout, _ = cases.capacitor(kit)
+    code, lines, _ = check(layout)
+    assert (code, lines) == (0, ["guard-ring check: clean, 1 layout"])
+
+
+def test_capacitor_without_its_guard_ring(kit, check):
+    layout, cell = cases.capacitor(kit)
+    cases.delete_guard(kit, cell)
+    code, lines, _ = check(layout)
+    assert code == 1
+    assert len(findings(lines)) == 1
+    assert findings(lines)[0].endswith("has no closed guard ring on GND")
+
+
+def test_capacitor_with_its_n_ring_cut(kit, check):
+    layout, cell = cases.capacitor(kit)
+    well = cases.region(kit, cell, "NWell").bbox()
+    cases.cut(kit, cell, cases.across(well, cases.RING_WIDTH, 340))
+    code, lines, _ = check(layout)
+    assert code == 1
+    assert len(findings(lines)) == 1
+    assert "has no closed NWell ring over it, open at" in findings(lines)[0]
+
+
 # NWell ring and n+ tie
 
 def test_nwell_ring_with_one_contact_pitch_gap(kit, check):

@@ -14,6 +14,7 @@ Magic's 5 nm units, which is 12.369 um2 and 14.18 um.
 import klayout.db as db
 
 from obelo.device import DeviceSpec, device
+from obelo.moscap import CapacitorSpec, mos_capacitor
 from obelo.wells import (BURIED_INSET, GUARD_WIDTH, IMPLANT_ENCLOSURE, RING_TIE_ENCLOSURE, RING_TO_GUARD,
                            RING_WIDTH, TAP_WIDTH, isolated_well)
 from obelo.shapes import Drawing, nm
@@ -57,6 +58,16 @@ def isolated(kit, specs=SMALL, name="isowell_test", ground=GROUND):
         if text:
             label(kit, well.cell, terminal.layer, text, terminal.box)
     return layout, well.cell
+
+
+# MOS capacitor as built
+
+def capacitor(kit, name="moscap_test", ground=GROUND):
+    layout = new_layout()
+    drawn = mos_capacitor(kit, layout, CapacitorSpec(w=20.0, l=2.0, fingers=4, gate="G", plate="K"), "GND", name)
+    for terminal in drawn.terminals:
+        label(kit, drawn.cell, terminal.layer, ground if terminal.net == "GND" else terminal.net, terminal.box)
+    return layout, drawn.cell
 
 
 def rings(kit, cell):

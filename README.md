@@ -41,7 +41,7 @@ in the benches and the faults (doc/benches.md).
 
 | folder | holds |
 |---|---|
-| obelo/ | the library: kit access, device and chain, cross-coupled pair, wells, capacitor array, block router, netlist reader, checks, the benches' junctions and measurements |
+| obelo/ | the library: kit access, device and chain, cross-coupled pair, wells, capacitor array, MOS capacitor, block router, netlist reader, checks, the benches' junctions and measurements |
 | design/ | xschem schematics of the cells |
 | layout/ | one layout script per cell, which reads the cell's netlist |
 | benches/ | xschem benches of the specification's rows, and the well bipolar cards |

@@ -206,6 +206,155 @@ trunks take U above the wells and D below them to the capacitors' TopMetal1 lane
 to each pair's drain tracks. The dummy ring is tied to the guard rings on GND. U and D are
 labelled on the NMOS pair's drain tracks.
 
+## MOS capacitor
+
+`obelo.moscap.mos_capacitor` draws a MOS capacitor: one wide sg13_lv_nmos whose source, drain and
+body share a net, in a p-well isolated by nBuLay on that net. The gate is one plate, and the
+joined source, drain, body and n-ring are the other, which we call the plate net.
+`obelo.moscap.capacitors` finds such devices in a netlist, so a schematic shows the capacitor as a
+plain kit NMOS with its drain, source and body on one net, and LVS compares its w and l like any
+other device's.
+
+In a pump the gate goes on a pumped node and the plate net on that node's clock, the net of the
+MIM unit's bottom plate. The voltage across the oxide is then about the stage's input, 0.4 V,
+0.8 V and 1.2 V for stages 1 to 3 at no load. The p-well and its n-ring are both on the clock, so
+their junction is shorted, and the junction of the n-ring and nBuLay to the substrate swings with
+the clock and loads only the clock driver. Turned round, that junction would hang on the pumped
+node and take its swing, which is the load that the floorplan works to keep small.
+
+| terminal | metal | where |
+|---|---|---|
+| gate | Metal2 | a spine right of the rows, with a Via1 pad on each row's gate bar |
+| body | Metal1 | the p+ body tap ring, on the plate net |
+| ring | Metal1 | the n+ tie of the n-ring, on the plate net |
+| guard | Metal1 | the outer p+ guard ring, which must be on another net |
+
+The fingers are split into rows of equal count, each row one PCell device, and the rows are
+stacked so that the capacitor comes out about square. Each row has a poly bar above its fingers,
+contacted along its whole length under a Metal1 gate bar, and a Metal1 plate bar below that joins
+every source and drain strip. The plate bar lies on a contacted p+ tap strip as long as the row,
+and runs out left over the body tap ring to the n-ring's tie, which joins channel, well and ring
+on Metal1. The tap strip under each row keeps every point of the diffusion within 20 um of a tap,
+as Magic's rule LU.b measures it (below). The capacitor uses no metal above Metal2, so that the
+MIM array's Metal3 buses and Metal4 tracks can pass over it. The wells and rings are those of the
+isolated well, drawn by `obelo.wells.isolation_rings`.
+
+| parameter | limit | from |
+|---|---|---|
+| kind | NMOS only | our own, from the C-V below |
+| l | 0.13 um to 10 um, on the 5 nm grid | nmos_minL, nmos_maxL |
+| finger width w/ng | 0.3 um to 10 um, a multiple of 10 nm | nmos_maxW and the device primitive's own limit |
+| ng | 1 to 100, for the whole device and for each row | nmos_maxNG |
+| rows | a divisor of ng, by default the one that gives the squarest outline | our own |
+| nets | gate, plate and guard all different | our own |
+
+### Choice of device
+
+An NMOS with its gate above its channel is in inversion at every voltage that a pump stage puts
+across it, and a PMOS with its gate above its n-well is in accumulation. The kit's PMOS has a p+
+gate, so its flat-band voltage lies near 1 V, and it stays in depletion over most of the range.
+The table gives both at the same size (w = 160 um, l = 10 um, ng = 16), from
+`python3 characterise/moscap/cv.py` on build/netlist/moscap_test.spice and on
+characterise/moscap/pmos_candidate.spice.
+
+| corner | device | 0.4 V | 0.8 V | 1.2 V | gate current at 1.2 V |
+|---|---|---|---|---|---|
+| typical | NMOS | 10.76 fF/um2 | 12.20 fF/um2 | 12.63 fF/um2 | 398.5 pA/um2 |
+| typical | PMOS | 3.03 fF/um2 | 6.07 fF/um2 | 11.74 fF/um2 | 0.21 pA/um2 |
+| slow_cold | NMOS | 10.25 fF/um2 | 11.93 fF/um2 | 12.33 fF/um2 | 61.5 pA/um2 |
+| slow_cold | PMOS | 2.85 fF/um2 | 5.17 fF/um2 | 11.45 fF/um2 | 0.029 pA/um2 |
+| fast_hot | NMOS | 11.26 fF/um2 | 12.54 fF/um2 | 12.99 fF/um2 | 2,206 pA/um2 |
+| fast_hot | PMOS | 3.24 fF/um2 | 6.86 fF/um2 | 12.08 fF/um2 | 1.87 pA/um2 |
+
+Stages 1 and 2 need the NMOS, which gives three and a half times the PMOS's capacitance at 0.4 V.
+At 1.2 V the PMOS gives 93 % of the NMOS's capacitance with under a thousandth of its gate
+current, so it is a candidate for stage 3, where the NMOS's gate current is the main cost. The
+sizing study takes that up. The primitive draws NMOS only for now.
+
+The channel length is the kit's longest, 10 um, for the most gate area per finger. Each finger is
+one device line in the extracted netlist, so 16 fingers of 100 um2 make 1,600 um2. The channel
+fills from the strips at both ends of each finger, and characterise/moscap/nqs.cir compares one
+10 um by 10 um finger at slow_cold in the kit's non-quasi-static model (rfmode = 1) at 1 kHz and
+10 MHz. It loses 7.0 % at 0.2 V, 0.5 % at 0.4 V and under 0.1 % at 0.8 V and 1.2 V, so at the
+pump's clock the channel follows. The quasi-static model that the benches use gives the same
+figure at both frequencies, and the rf model 4 % to 5 % more at both.
+
+### C-V of the extracted capacitor
+
+`signoff extract signoff/pump.toml moscap_test` writes the extracted netlist, and
+`python3 characterise/moscap/cv.py build/extracted/moscap_test.spice --svg doc/moscap_cv.svg`
+runs it at the three corners with small-signal AC at 10 MHz from -0.4 V to 1.4 V across the
+capacitor, and drew the plot. The extracted netlist is the same as the one that `signoff run`
+extracts. Its capacitance includes 0.22 pF of wiring on the gate, 0.20 pF of it to the plate net,
+which is why it reads about 0.2 pF above the schematic at every point. The figures below come
+from the run on the layout of this section.
+
+![C-V of the MOS capacitor](moscap_cv.svg)
+
+| corner | 0 V | 0.4 V | 0.8 V | 1.2 V | MIM, same cell |
+|---|---|---|---|---|---|
+| typical | 1.71 fF/um2 (2.74 pF) | 10.89 fF/um2 (17.42 pF) | 12.33 fF/um2 (19.72 pF) | 12.76 fF/um2 (20.41 pF) | 1.52 fF/um2 |
+| slow_cold | 1.62 fF/um2 (2.60 pF) | 10.38 fF/um2 (16.61 pF) | 12.06 fF/um2 (19.29 pF) | 12.46 fF/um2 (19.93 pF) | 1.37 fF/um2 |
+| fast_hot | 2.43 fF/um2 (3.88 pF) | 11.39 fF/um2 (18.22 pF) | 12.67 fF/um2 (20.27 pF) | 13.11 fF/um2 (20.98 pF) | 1.37 fF/um2 |
+
+Per um2 of gate the capacitor gives 7 to 8 times MIM's capacitance per um2 at 0.4 V, and 8 to 10
+times at 0.8 V and 1.2 V. Per um2 of its footprint with well and rings it gives 61 % of that. This confirms the figures of design review finding 19 on the extracted
+cell: 16.6 pF at 0.4 V and slow_cold against the reviewer's 16.9 pF, 19.9 pF at 1.2 V against about
+20 pF, and 2.6 pF to 3.9 pF at 0 V, inside the reviewer's 2.2 pF to 4.4 pF. At 1.2 V and typical
+the capacitor gives 0.83 of the oxide's 15.41 fF/um2 (eps0 x 3.9 / toxo, toxo = 2.2404 nm), and
+tests/test_moscap_cv.py holds one finger between 0.6 and 1.0 of that figure.
+
+| corner | gate current at 0.4 V | 0.8 V | 1.0 V | 1.2 V |
+|---|---|---|---|---|
+| typical | 1.62 pA/um2 | 41.4 pA/um2 | 139 pA/um2 | 398 pA/um2 |
+| slow_cold | 0.21 pA/um2 | 6.10 pA/um2 | 21.0 pA/um2 | 61.4 pA/um2 |
+| fast_hot | 11.5 pA/um2 | 246 pA/um2 | 795 pA/um2 | 2,201 pA/um2 |
+
+For 1,600 um2 at 1.2 V that is 0.64 uA at typical and 3.52 uA at fast_hot, against the pump's
+1 uA load.
+
+### Caveats
+
+- The capacitance is small near rest. At 0 V the capacitor gives 1.6 fF/um2 to 2.4 fF/um2, a
+  little above MIM's, and it reaches 80 % of its value at 1.2 V only between 0.3 V and 0.4 V (just
+  under 0.3 V at fast_hot). A stage whose input has not risen yet gets little from it.
+- The LV gate oxide is rated for 1.2 V, and we hold the voltage across any MOS capacitor to at
+  most 1.32 V, the rating plus 10 %. Stage 3 sits at about 1.13 V unloaded at slow_cold, which is
+  the highest.
+- The gate current grows three to five times for each 0.2 V and is highest at fast_hot, so stage 3
+  pays most for MOS capacitance.
+- The p-well, n-ring and nBuLay junctions sit on the plate net. On a clock they add to the clock
+  driver's load, which the benches' ideal clocks do not show.
+
+### moscap_test
+
+One capacitor MC of w = 160 um, l = 10 um and ng = 16 (1,600 um2 of gate, the probe's size) in
+four rows of four fingers, with four 1 pF MIM units CM (25.8 um by 25.8 um, m = 4) drawn over it on
+nets of their own.
+
+| port | meaning |
+|---|---|
+| G | gate |
+| K | source, drain, body and n-ring |
+| MT | top plate of the MIM units |
+| MB | bottom plate of the MIM units |
+| GND | substrate, guard ring and the MIM array's dummy ring |
+
+The capacitor with its well and rings is 49.7 um by 52.5 um, 2,612 um2, of which 61 % is gate.
+The cell is 65.5 um by 64.5 um, 4,224 um2, which the MIM array sets. `signoff run
+signoff/pump.toml` passes DRC, LVS and extraction on it. LVS compares sizes: trial runs with the
+schematic netlist edited to w = 150 um, and then to l = 9.5 um, failed with the device named.
+
+The capacitor keeps to Metal1 and Metal2 and has no Via4, and tests/test_moscap.py measures MIM.i
+on the drawn cell as tests/test_array.py does on the array. We ran Magic's full rules once on the
+built moscap_test and caparray_test (characterise/moscap/magic_drc.tcl). The first drawing, without
+the tap strip under each row, broke LU.b in two places, since the middle of an inner row lay more
+than 20 um from every tap. With the strips, Magic finds no fault in the capacitor. On both cells
+it still reports MIM.i (16 in moscap_test, 64 in caparray_test), MIM.c + MIM.d + M5.b (12 and 12)
+and MIM.e (32 and 80), all in the array. Its MIM.i markers are 5 nm slivers along MIM edges, where
+the array keeps Via4 at exactly 0.81 um. The KLayout deck passes both cells, and these findings are
+not settled here.
+
 ## Pumps
 
 `pump_fbb` and `pump_twin` are drawn by `obelo.pump.build` from their netlists, on the floorplan
