@@ -2,6 +2,7 @@ import importlib.util
 import math
 import os
 import re
+import subprocess
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -223,16 +224,60 @@ def oxide_capacitance():
     return EPSILON0 * 3.9 / (float(thickness.pop()) * float(factor[0])) * 1e3
 
 
-def test_gate_capacitance_in_inversion_lies_below_the_oxide_figure(tmp_path):
+@pytest.fixture(scope="module")
+def one_finger(tmp_path_factory):
+    """The study's deck on one 10 um x 10 um finger and one 10 um x 10 um MIM unit, at typical and 1.2 V."""
+    netlist = CASES / "one_finger.spice"
+    folder = tmp_path_factory.mktemp("one_finger")
+    cv.prepare(netlist, folder, "typical", (1.2,))
+    return cv.areas(netlist), cv.run(folder, (1.2,))
+
+
+def test_gate_capacitance_in_inversion_lies_below_the_oxide_figure(one_finger):
     oxide = oxide_capacitance()
     assert oxide == pytest.approx(15.41, abs=0.01)
 
-    netlist = CASES / "one_finger.spice"
-    gate, _ = cv.areas(netlist)
-    cv.prepare(netlist, tmp_path, "typical", (1.2,))
-    result = cv.run(tmp_path, (1.2,))
+    (gate, _), result = one_finger
     simulated = cv.femtofarads_per_um2(result.points[0].capacitance, gate)
 
     # Poly depletion and the depth of the inversion layer add capacitance in series with the oxide, so the device
     # gives less than the oxide alone
     assert 0.6 * oxide < simulated < 1.0 * oxide, f"{simulated:.2f} fF/um2 against {oxide:.2f} of the oxide"
+
+
+def test_mim_figure_is_the_model_area_and_perimeter_terms(one_finger):
+    (_, mim), result = one_finger
+
+    # cap_cmim at typical: 1.5 fF/um2 over the area and 0.04 fF/um along the perimeter
+    hand = (1.5 * 10 * 10 + 0.04 * 2 * (10 + 10)) / 100
+    assert hand == pytest.approx(1.516)
+    assert cv.femtofarads_per_um2(result.mim, mim) == pytest.approx(hand, rel=0.01)
+
+
+def test_gate_current_agrees_with_a_sense_source_in_the_gate(one_finger, tmp_path):
+    _, result = one_finger
+
+    # The same finger at 1.2 V with a 0 V source in series with its gate, read at the operating point
+    deck = f"""* gate current through a sense source
+.lib {cv.MODELS}/cornerMOSlv.lib mos_tt
+.temp 27
+vdrive drive 0 dc 1.2
+vsense drive gate dc 0
+xfinger 0 gate 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
+.control
+op
+echo "sense $&i(vsense)"
+.endc
+.end
+"""
+    (tmp_path / "sense.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(cv.SPICEINIT.read_text())
+    output = subprocess.run(["ngspice", "-b", "sense.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert output.returncode == 0, output.stdout + output.stderr
+    sensed = [float(line.split()[1]) for line in output.stdout.splitlines() if line.startswith("sense ")]
+    assert len(sensed) == 1, output.stdout
+
+    # ngspice gives a source's current from its positive node through the source, so current into the gate is
+    # positive in both
+    assert sensed[0] > 0
+    assert result.points[0].current == pytest.approx(sensed[0], rel=0.01)

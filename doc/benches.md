@@ -262,3 +262,13 @@ runs 1,578 s, while cap_halved reruns one phase run where it reran the 40 sample
 arrangement with both outages in one deck, whose rows signoff started last, took 3,664 s
 (61.1 min) at commit 70d24ea, over the budget. Each outage now has a deck of its own, and the two
 decks run side by side. Little room is left for more benches at three corners.
+
+The CI run at commit 8cdc341 added `moscap_test` to the cells that signoff checks (doc/primitives.md).
+It took 3,384 s (56.4 min) on two cores: tests 46 s, DRC, LVS and extraction of eight cells 360 s,
+the spec check 2,231 s and the faults 1,057 s, with SIGNOFF OPEN and a values.csv identical to that
+of commit 4abb314, whose run took 2,986 s (49.8 min). The benches are the same in both, and the
+rise is mostly the machine's. The run used 93.4 min of CPU against 79.9 min, and most bench runs
+took 15 % to 40 % longer (the load run at typical 425 s against 365 s). `moscap_test` alone, in a
+`signoff run` of that cell only on two cores, took 22 s of DRC and 1 s each of LVS and extraction,
+and its tests take about 10 s. In the CI run the drawn checks ended 87 s later than at 4abb314.
+Their back-end DRC deck waited about 5.5 min for a core and then ran in 14 s.

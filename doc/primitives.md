@@ -250,9 +250,9 @@ isolated well, drawn by `obelo.wells.isolation_rings`.
 
 ### Choice of device
 
-An NMOS with its gate above its channel is in inversion at every voltage that a pump stage puts
-across it, and a PMOS with its gate above its n-well is in accumulation. The kit's PMOS has a p+
-gate, so its flat-band voltage lies near 1 V, and it stays in depletion over most of the range.
+With the gate above the other plate, as in every pump stage, an NMOS moves towards inversion and a
+PMOS in its n-well towards accumulation. The kit's PMOS gains capacitance only above about 0.8 V,
+so it stays near depletion over most of the range.
 The table gives both at the same size (w = 160 um, l = 10 um, ng = 16), from
 `python3 characterise/moscap/cv.py` on build/netlist/moscap_test.spice and on
 characterise/moscap/pmos_candidate.spice.
@@ -352,8 +352,10 @@ the tap strip under each row, broke LU.b in two places, since the middle of an i
 than 20 um from every tap. With the strips, Magic finds no fault in the capacitor. On both cells
 it still reports MIM.i (16 in moscap_test, 64 in caparray_test), MIM.c + MIM.d + M5.b (12 and 12)
 and MIM.e (32 and 80), all in the array. Its MIM.i markers are 5 nm slivers along MIM edges, where
-the array keeps Via4 at exactly 0.81 um. The KLayout deck passes both cells, and these findings are
-not settled here.
+the array keeps Via4 at exactly 0.81 um. A copy of caparray_test drawn with the Via4 at 0.815 um
+(obelo.array.MIM_TO_VIA4 set to 815 in a Python session before the layout script's build) gave no
+MIM.i finding and the same MIM.c + MIM.d + M5.b and MIM.e findings. The KLayout deck passes both
+cells, and these findings are not settled here.
 
 ## Pumps
 
