@@ -102,6 +102,24 @@ def test_capacitor_with_its_n_ring_cut(kit, check):
     assert "has no closed NWell ring over it, open at" in findings(lines)[0]
 
 
+def test_large_capacitor_as_built_passes(kit, check):
+    layout, _ = cases.capacitor(kit, cases.LARGE_CAPACITOR)
+    assert check(layout)[0] == 0
+
+
+# A listed miss: the check takes a diffusion as reached when any part of it lies within 20 um of a tap, and Magic's
+# LU.b wants every point of it so. Magic's full rules found the first drawing of the MOS capacitor, without tap
+# strips under its rows, more than 20 um from a tap in two places, and the check passed it.
+@pytest.mark.xfail(strict=True, reason="the check measures LU.b to the nearest part of a diffusion, not to its "
+                                       "farthest point")
+def test_capacitor_rows_far_from_every_tap(kit, check):
+    layout, _ = cases.capacitor(kit, cases.LARGE_CAPACITOR)
+    cases.delete_row_taps(kit, layout)
+    code, lines, _ = check(layout)
+    assert code == 1
+    assert any("lies more than 20 um from the body tap of its p-well (LU.b)" in line for line in findings(lines))
+
+
 # NWell ring and n+ tie
 
 def test_nwell_ring_with_one_contact_pitch_gap(kit, check):

@@ -62,12 +62,30 @@ def isolated(kit, specs=SMALL, name="isowell_test", ground=GROUND):
 
 # MOS capacitor as built
 
-def capacitor(kit, name="moscap_test", ground=GROUND):
+SMALL_CAPACITOR = CapacitorSpec(w=20.0, l=2.0, fingers=4, gate="G", plate="K")
+# Six rows of eight 10 um x 10 um fingers: without the tap strip under each row, the middle of the third row lies
+# more than 25 um from the ring's taps.
+LARGE_CAPACITOR = CapacitorSpec(w=480.0, l=10.0, fingers=48, gate="G", plate="K", rows=6)
+
+
+def capacitor(kit, spec=SMALL_CAPACITOR, name="moscap_test", ground=GROUND):
     layout = new_layout()
-    drawn = mos_capacitor(kit, layout, CapacitorSpec(w=20.0, l=2.0, fingers=4, gate="G", plate="K"), "GND", name)
+    drawn = mos_capacitor(kit, layout, spec, "GND", name)
     for terminal in drawn.terminals:
         label(kit, drawn.cell, terminal.layer, ground if terminal.net == "GND" else terminal.net, terminal.box)
     return layout, drawn.cell
+
+
+def delete_row_taps(kit, layout):
+    """Clear the p+ tap strip under each row of a capacitor, with its contacts."""
+    row = next(cell for cell in layout.each_cell() if cell.name.startswith("moscap_row_"))
+    taps = db.Region(row.shapes(layout.layer(*kit.layer("Activ"))))
+    contacts = row.shapes(layout.layer(*kit.layer("Cont")))
+    kept = db.Region(contacts).not_interacting(taps)
+    contacts.clear()
+    contacts.insert(kept)
+    for name in ("Activ", "pSD"):
+        row.shapes(layout.layer(*kit.layer(name))).clear()
 
 
 def rings(kit, cell):

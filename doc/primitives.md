@@ -452,3 +452,10 @@ without a contacted body tap within 20 um, and any isolated well or n-well witho
 contacted p+ guard ring connected to GND. Contacts along a ring may lie at most 12 um apart, twice
 the 6 um of tie that LU.c1 and LU.d1 allow beyond a contact. A missing, garbled or ambiguous GDS
 fails with exit 2.
+
+The check takes an NMOS diffusion as reached when any part of it lies within 20 um of a tap,
+while Magic's LU.b asks it of every point. A capacitor of six rows of eight 10 um fingers with the
+tap strips under its rows cleared breaks Magic's LU.b in 20 places (characterise/moscap/magic_drc.tcl on
+that layout, as tests/cases/guard_ring.py draws it) and passes the check.
+tests/test_guard_ring.py keeps it as a listed miss, marked to fail. The kit's KLayout deck, which
+signoff runs, also passed the first drawing of the MOS capacitor, which Magic's rules flagged.
