@@ -125,23 +125,27 @@ def pcell(kit, layout, spec):
     return cell
 
 
+def core(kit, layout, cell, spec):
+    """Place the PCell of spec in cell at the origin. Returns its diffusion, its gates and its strips, left to right."""
+    placed = pcell(kit, layout, spec)
+    cell.insert(db.CellInstArray(placed.cell_index(), db.Trans()))
+    active = merged_boxes(kit, placed, "Activ")
+    if len(active) != 1:
+        raise KitError(f"the {spec.kind} PCell drew {len(active)} diffusions, not one")
+    gates = merged_boxes(kit, placed, "GatPoly")
+    strips = merged_boxes(kit, placed, "Metal1")
+    if len(gates) != spec.fingers or len(strips) != spec.fingers + 1:
+        raise KitError(f"the {spec.kind} PCell drew {len(gates)} gates and {len(strips)} strips for {spec.fingers} fingers")
+    return active[0], gates, strips
+
+
 def device(kit, layout, spec, taps=True):
     """Draw one transistor. Its terminals are the gate bar (Metal1), the source bar (Metal1),
     the drain bar (Metal2) and, with taps, the two end taps (Metal1)."""
     check(kit, spec)
     cell = layout.create_cell(f"{spec.kind}_{spec.name}")
-    core = pcell(kit, layout, spec)
-    cell.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+    active, gates, strips = core(kit, layout, cell, spec)
     draw = Drawing(kit, cell)
-
-    active = merged_boxes(kit, core, "Activ")
-    if len(active) != 1:
-        raise KitError(f"the {spec.kind} PCell drew {len(active)} diffusions, not one")
-    active = active[0]
-    gates = merged_boxes(kit, core, "GatPoly")
-    strips = merged_boxes(kit, core, "Metal1")
-    if len(gates) != spec.fingers or len(strips) != spec.fingers + 1:
-        raise KitError(f"the {spec.kind} PCell drew {len(gates)} gates and {len(strips)} strips for {spec.fingers} fingers")
     space_m1 = nm(kit.rule("M1_b"))
     cont = nm(kit.rule("Cnt_a"))
     poly_over_cont = nm(kit.rule("Cnt_d"))
@@ -219,18 +223,8 @@ def chain(kit, layout, spec):
     whole = spec.whole()
     check(kit, whole)
     cell = layout.create_cell(f"{spec.kind}_{spec.name}")
-    core = pcell(kit, layout, whole)
-    cell.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+    active, gates, strips = core(kit, layout, cell, whole)
     draw = Drawing(kit, cell)
-
-    active = merged_boxes(kit, core, "Activ")
-    if len(active) != 1:
-        raise KitError(f"the {spec.kind} PCell drew {len(active)} diffusions, not one")
-    active = active[0]
-    gates = merged_boxes(kit, core, "GatPoly")
-    strips = merged_boxes(kit, core, "Metal1")
-    if len(gates) != spec.fingers or len(strips) != spec.fingers + 1:
-        raise KitError(f"the {spec.kind} PCell drew {len(gates)} gates and {len(strips)} strips for {spec.fingers} fingers")
     space_m1 = nm(kit.rule("M1_b"))
     cont = nm(kit.rule("Cnt_a"))
     poly_over_cont = nm(kit.rule("Cnt_d"))

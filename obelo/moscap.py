@@ -4,11 +4,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .device import DeviceSpec, ParameterError, check as check_device, pcell
-from .kit import KitError
+from .device import DeviceSpec, ParameterError, check as check_device, core
 from .netlist import NetlistError
-from .shapes import Drawing, Primitive, Terminal, merged_boxes, nm, snap_up
-from .wells import IMPLANT_ENCLOSURE, TAP_WIDTH, isolation_rings
+from .shapes import Drawing, Primitive, Terminal, nm
+from .wells import IMPLANT_ENCLOSURE, TAP_WIDTH, isolation_rings, tap_gap
 
 ROW_SPACE = 400
 SPINE_GAP = 600
@@ -16,6 +15,8 @@ SPINE_WIDTH = 1000
 # Rows are stacked so that the capacitor comes out about square. A row's height is a finger's width plus its gate bar,
 # plate bar and body tap.
 BARS = 1.6
+# The PCell's strip between fingers, Cnt.a plus twice Cnt.f
+STRIP = 0.38
 
 
 @dataclass(frozen=True)
@@ -59,7 +60,7 @@ def capacitors(schematic):
 
 def squarest_rows(spec):
     """The row count, a divisor of the fingers, that brings the capacitor nearest to square."""
-    pitch = spec.l + 0.38
+    pitch = spec.l + STRIP
     options = [rows for rows in range(1, spec.fingers + 1) if spec.fingers % rows == 0]
     return min(options, key=lambda rows: abs(spec.fingers // rows * pitch - rows * (spec.finger_width + BARS)))
 
@@ -94,10 +95,11 @@ def mos_capacitor(kit, layout, spec, guard, name=None):
     row = _row(kit, layout, spec.row_device(rows))
     box = row.cell.bbox()
     pitch = box.height() + ROW_SPACE
+    placed = []
     for index in range(rows):
-        cell.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(db.Vector(-box.left, index * pitch - box.bottom))))
-    placed = [[terminal.transformed(db.Trans(db.Vector(-box.left, index * pitch - box.bottom)))
-               for terminal in row.terminals] for index in range(rows)]
+        trans = db.Trans(db.Vector(-box.left, index * pitch - box.bottom))
+        cell.insert(db.CellInstArray(row.cell.cell_index(), trans))
+        placed.append(row.placed(trans))
 
     # gate spine with a Via1 pad on each gate bar
     via, via_end = nm(kit.rule("V1_a")), nm(kit.rule("V1_c1"))
@@ -129,17 +131,8 @@ def _row(kit, layout, spec):
     """One PCell device whose fingers are joined by a gate bar above (Metal1 on poly, contacted along every finger)
     and a plate bar below (Metal1, joining every strip)."""
     cell = layout.create_cell(f"moscap_row_{spec.name}")
-    core = pcell(kit, layout, spec)
-    cell.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+    active, gates, strips = core(kit, layout, cell, spec)
     draw = Drawing(kit, cell)
-
-    active = merged_boxes(kit, core, "Activ")
-    gates = merged_boxes(kit, core, "GatPoly")
-    strips = merged_boxes(kit, core, "Metal1")
-    if len(active) != 1 or len(gates) != spec.fingers or len(strips) != spec.fingers + 1:
-        raise KitError(f"the {spec.kind} PCell drew {len(active)} diffusions, {len(gates)} gates and {len(strips)} "
-                       f"strips for one diffusion of {spec.fingers} fingers")
-    active = active[0]
     space_m1 = nm(kit.rule("M1_b"))
     cont = nm(kit.rule("Cnt_a"))
     poly_over_cont = nm(kit.rule("Cnt_d"))
@@ -158,7 +151,7 @@ def _row(kit, layout, spec):
 
     # body tap under the row, so that no point of the diffusion lies 20 um from a tap (LU.b, as Magic's rules
     # measure it)
-    tap_top = active.bottom - snap_up(nm(kit.rule("pSD_b")) + IMPLANT_ENCLOSURE + 50, 50)
+    tap_top = active.bottom - tap_gap(kit)
     tap = draw.box("Activ", db.Box(active.left, tap_top - TAP_WIDTH, active.right, tap_top))
     draw.contacts(tap)
     draw.box("pSD", tap.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))

@@ -35,7 +35,7 @@ def isolated_well(kit, layout, specs, body, ring, guard, name="isowell"):
 def isolation_rings(kit, cell, inner, body, ring, guard):
     """Draw around the box inner a p+ body tap ring, an n-ring on nBuLay and a p+ guard ring. Returns their
     terminals, each ring's bottom side."""
-    tap_gap = snap_up(nm(kit.rule("pSD_b")) + IMPLANT_ENCLOSURE + 50, 50)
+    gap = tap_gap(kit)
     # nmosi.b asks 1.24 um of nBuLay around the body tap, and the nBuLay ends 0.65 um past the NWell's inner edge.
     tap_to_ring = snap_up(max(_um(kit.params["nmosi_c"]), _um(kit.params["nmosi_b"]) - (RING_WIDTH - BURIED_INSET)),
                           50)
@@ -43,7 +43,7 @@ def isolation_rings(kit, cell, inner, body, ring, guard):
     terminals = []
 
     # body tap ring
-    taps = inner.enlarged(tap_gap + TAP_WIDTH, tap_gap + TAP_WIDTH)
+    taps = inner.enlarged(gap + TAP_WIDTH, gap + TAP_WIDTH)
     _tap_ring(kit, draw, taps, TAP_WIDTH, p_type=True, implant_enclosure=IMPLANT_ENCLOSURE)
     terminals.append(Terminal(body, "Metal1", _ring_side(taps, TAP_WIDTH), "body"))
 
@@ -97,11 +97,16 @@ def substrate_row(kit, layout, specs, guard, name="substrate"):
     inner = cell.bbox()
 
     # tap ring, as far from the n+ diffusion as an isolated well's body tap
-    gap = snap_up(nm(kit.rule("pSD_b")) + IMPLANT_ENCLOSURE + 50, 50)
+    gap = tap_gap(kit)
     outer = inner.enlarged(gap + GUARD_WIDTH, gap + GUARD_WIDTH)
     _tap_ring(kit, draw, outer, GUARD_WIDTH, p_type=True, implant_enclosure=IMPLANT_ENCLOSURE)
     terminals.append(Terminal(guard, "Metal1", _ring_side(outer, GUARD_WIDTH), "guard"))
     return Primitive(cell, terminals)
+
+
+def tap_gap(kit):
+    """The space from n+ diffusion to a p+ tap, whose pSD keeps pSD.b from the diffusion."""
+    return snap_up(nm(kit.rule("pSD_b")) + IMPLANT_ENCLOSURE + 50, 50)
 
 
 def _check(specs, kind, body, what):
