@@ -44,6 +44,7 @@ build/gds/%.gds: layout/%.py build/netlist/%.spice $(LIBRARY)
 
 checks: $(LAYOUTS) $(NETLISTS)
 	$(PYTHON) -m obelo.checks.guard_ring $(LAYOUTS)
+	$(PYTHON) -m obelo.checks.dummy_ring $(LAYOUTS)
 	$(PYTHON) -m obelo.checks.body_map $(PUMP_CELLS:%=build/netlist/%.spice) build/netlist/load_switch.spice
 	signoff extract signoff/pump.toml $(PAIR_CELLS)
 	for cell in $(PAIR_CELLS); do \

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {pump_fbb from rest onto 20 pF, with the well bipolars at NPN beta 20.} 80 -260 0 0 0.3 0.3 {}
-T {obelo.measure reads bench.raw and prints the time of the first rise of VOUT through 0.8 V} 80 -230 0 0 0.3 0.3 {}
-T {and the largest forward bias of any junction over the run.} 80 -200 0 0 0.3 0.3 {}
+T {The run stops 10 cycles after VOUT first passes 0.8 V, or after 800 cycles where it never does. obelo.measure reads bench.raw} 80 -230 0 0 0.3 0.3 {}
+T {and prints the time of the first rise of VOUT through 0.8 V and the largest forward bias of any junction up to that time.} 80 -200 0 0 0.3 0.3 {}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 80 30 0 0 {name=l2 sig_type=std_logic lab=0}
 C {vsource.sym} 80 0 0 0 {name=Vin value=\{vdd\}}
@@ -53,12 +53,21 @@ C {pump_fbb_wells.sym} 700 260 0 0 {name=xwells beta=20}
 C {lab_pin.sym} 1000 -30 0 0 {name=l39 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1000 30 0 0 {name=l40 sig_type=std_logic lab=0}
 C {capa.sym} 1000 0 0 0 {name=Cout value=20p}
-C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=50n edge=1n cycles=800 steps=20
+C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=50n edge=1n cycles=800 steps=20 level=0.8 margin=10
+.csparam period=\{period\} level=\{level\} margin=\{margin\}
 .tran \{period/steps\} \{cycles*period\} uic
 .control
 save v(vin) v(ck) v(ckb) v(vout) v(vload) v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4)
 set filetype=binary
+stop when v(vout) > $&level
 run
+let last = length(time) - 1
+if v(vout)[last] > level
+let after = time[last] + margin*period
+delete all
+stop when time > $&after
+resume
+end
 write bench.raw
 .endc"}
 C {lab_pin.sym} 800 180 2 0 {name=l1003 sig_type=std_logic lab=vload}

@@ -372,9 +372,13 @@ def measure(bench, wave, options):
     start, stop = last_cycles(wave, options.cycles) if bench != "startup" else (wave.time[0], wave.time[-1])
     if bench in ("load", "startup", "gain"):
         # The gain bench forces VOUT to 0.9 V from its first step, so only its settled cycles are a state of the
-        # pump.
+        # pump. The start-up ends where VOUT first reaches its level, and its deck runs a few cycles past that.
         found = pump_junctions(options.netlist, options.map)
-        judged = window(wave, start, stop) if bench == "gain" else wave
+        judged = wave
+        if bench == "gain":
+            judged = window(wave, start, stop)
+        elif bench == "startup":
+            judged = window(wave, start, first_rise(wave.time, wave["vout"], options.level))
         bias, junction, when = forward_bias(judged, found)
         print(f"* largest forward bias at {when * 1e6:.3f} us: {junction.name}")
         if judged is not wave:
@@ -393,6 +397,12 @@ def measure(bench, wave, options):
         if release is None:
             print("* the load switch never releases")
         else:
+            cycle = (stop - start) / options.cycles
+            after = (start - float(wave.time[release[0]])) / cycle
+            if after < options.settle:
+                raise MeasureError(f"the window of the last {options.cycles} cycles starts {after:.1f} cycles after "
+                                   f"the switch releases, fewer than the {options.settle} that the pump needs to "
+                                   "settle into its load")
             settled = average(wave.time, wave["vout"], start, stop)
             figures += [("release_v", release[1]), ("release_margin_v", settled - release[1]),
                         ("release_us", 1e6 * float(wave.time[release[0]]))]
@@ -419,6 +429,8 @@ def main(argv=None):
     parser.add_argument("--map", default=str(MAP), help="body map that the netlist must follow")
     parser.add_argument("--cycles", type=int, default=20, help="clock cycles at the end of the run to average")
     parser.add_argument("--level", type=float, default=0.8, help="VOUT that ends the start-up, in V")
+    parser.add_argument("--settle", type=int, default=0,
+                        help="clock cycles that the load bench needs between release and its window")
     options = parser.parse_args(argv)
 
     raw = options.raw
@@ -429,6 +441,9 @@ def main(argv=None):
         raw = Path(os.environ["SIGNOFF_DIR"]) / RAW
     if options.cycles < 1:
         print(f"measure: --cycles {options.cycles} averages nothing", file=sys.stderr)
+        return 2
+    if options.settle < 0:
+        print(f"measure: --settle {options.settle} is not a number of cycles", file=sys.stderr)
         return 2
 
     try:

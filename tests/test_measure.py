@@ -274,6 +274,50 @@ def test_gain_forward_bias_leaves_out_the_first_cycles(tmp_path, capsys, monkeyp
     assert "whole run 0.9000 V" in out
 
 
+# Start-up
+
+def startup_run(end=3e-6):
+    """VOUT rising 0.4 V a microsecond under 20 clock cycles a microsecond, through 0.8 V at 2 us, and two
+    junctions, one biased 0.5 V before the crossing and one 0.9 V after it."""
+    time = np.linspace(0.0, end, int(round(end / 5e-9)) + 1)
+    ck = ((time % 50e-9) < 25e-9).astype(float)
+    vout = 0.4 * time / 1e-6
+    before = np.where(time < 1.5e-6, 0.5, 0.0)
+    after = np.where(time > 2.2e-6, 0.9, 0.0)
+    return {"time": time, "ck": ck, "ckb": 1 - ck, "vout": vout, "before": before, "after": after}
+
+
+def run_startup(tmp_path, capsys, monkeypatch, columns):
+    path = tmp_path / "bench.raw"
+    path.write_bytes(raw_bytes(columns))
+    found = [Junction("before", "0", "during the start-up"), Junction("after", "0", "after the start-up")]
+    monkeypatch.setattr(measure, "pump_junctions", lambda *netlist_and_map: found)
+    status = measure.main(["startup", "--raw", str(path)])
+    out = capsys.readouterr()
+    return status, {name: float(value) for name, value in FIGURE.findall(out.out)}, out
+
+
+def test_startup_forward_bias_ends_where_vout_reaches_its_level(tmp_path, capsys, monkeypatch):
+    status, figures, out = run_startup(tmp_path, capsys, monkeypatch, startup_run())
+    assert status == 0, out.err
+    assert figures == {"forward_v": pytest.approx(0.5), "time_us": pytest.approx(2.0)}
+    assert "whole run 0.9000 V" in out.out
+
+
+def test_a_startup_run_that_stops_before_the_level_fails(tmp_path, capsys, monkeypatch):
+    status, figures, out = run_startup(tmp_path, capsys, monkeypatch, startup_run(end=1.995e-6))
+    assert (status, figures) == (1, {})
+    assert "never rises through 0.8" in out.err
+
+
+def test_a_startup_run_without_vout_fails(tmp_path, capsys, monkeypatch):
+    columns = startup_run()
+    del columns["vout"]
+    status, figures, out = run_startup(tmp_path, capsys, monkeypatch, columns)
+    assert (status, figures) == (1, {})
+    assert "vout" in out.err
+
+
 # Power and efficiency
 
 def test_a_source_that_delivers_power_has_a_negative_current(tmp_path):

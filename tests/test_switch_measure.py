@@ -413,6 +413,35 @@ def test_load_takes_vout_from_vload_and_the_release_margin_from_vout(tmp_path, c
                        "release_us": pytest.approx(0.5, rel=PRINTED)}
 
 
+@pytest.mark.parametrize("settle, fails", [(11, False), (12, True)], ids=["eleven_cycles", "one_cycle_short"])
+def test_load_needs_its_settling_cycles_between_release_and_window(tmp_path, capsys, monkeypatch, settle, fails):
+    # The release at 0.5 us lies 11 cycles before the window of the last 4 cycles of the 2 us run
+    monkeypatch.setattr(measure, "pump_junctions", lambda *netlist_and_map: [Junction("vload", "vout", "switch")])
+    status, figures, out = run_main(tmp_path, capsys, "load", raw_of(load_run()), "--cycles", "4",
+                                    "--settle", str(settle))
+    if fails:
+        assert (status, figures) == (1, {})
+        assert "starts 11.0 cycles after the switch releases, fewer than the 12" in out.err
+    else:
+        assert status == 0, out.err
+        assert figures["vout"] == pytest.approx(1.3, rel=PRINTED)
+
+
+def test_a_load_run_that_stops_soon_after_release_fails(tmp_path, capsys, monkeypatch):
+    # A run cut off 7 cycles after release, as a deck whose stop came too early would leave it
+    monkeypatch.setattr(measure, "pump_junctions", lambda *netlist_and_map: [Junction("vload", "vout", "switch")])
+    cut = measure.window(load_run(), 0.0, 1.2e-6)
+    status, figures, out = run_main(tmp_path, capsys, "load", raw_of(cut), "--cycles", "4", "--settle", "5")
+    assert (status, figures) == (1, {})
+    assert "starts 3.0 cycles after the switch releases, fewer than the 5" in out.err
+
+
+def test_a_negative_settle_is_refused(tmp_path, capsys):
+    status, figures, out = run_main(tmp_path, capsys, "load", raw_of(load_run()), "--settle", "-1")
+    assert (status, figures) == (2, {})
+    assert "--settle -1" in out.err
+
+
 def test_load_without_a_release_prints_a_comment_in_its_place(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(measure, "pump_junctions", lambda *netlist_and_map: [Junction("vload", "vout", "switch")])
     status, figures, out = run_main(tmp_path, capsys, "load", raw_of(load_run(releases=False)), "--cycles", "4")

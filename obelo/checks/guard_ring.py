@@ -2,13 +2,12 @@
 are missing, open or short of contacts."""
 
 import argparse
-import gzip
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from ..kit import KitError, load_kit
+from .gds import CONDUCTORS, LayoutError, number, read, verdict
 
 # LU.c1 and LU.d1 allow 6 um of tie beyond a contact, so neighbouring contacts on a ring may lie
 # 12 um apart, edge to edge.
@@ -28,46 +27,9 @@ OCTAGON = 1
 # Name the break of an open ring up to this wide.
 OPENING = 1.0
 
-CONDUCTORS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
-              "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 METALS = tuple(name for name in CONDUCTORS if "Via" not in name)
 LABEL_PURPOSES = ("text", "drawing", "label", "pin")
 NEEDED = ("Activ", "pSD", "Cont", "Metal1")
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-class LayoutError(Exception):
-    pass
-
-
-def read(path):
-    """The layout of a GDS file and its one top cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such file")
-    opener = gzip.open if path.suffix == ".gz" else open
-    try:
-        with opener(path, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise LayoutError(f"{path}: cannot be read ({error})") from None
-    if head != GDS_HEADER:
-        raise LayoutError(f"{path}: not a GDS file")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "unreadable"
-        raise LayoutError(f"{path}: garbled GDS ({reason})") from None
-
-    tops = layout.top_cells()
-    if not tops:
-        raise LayoutError(f"{path}: no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise LayoutError(f"{path}: {len(tops)} top cells ({names}), not one")
-    return layout, tops[0]
 
 
 class Flat:
@@ -110,7 +72,7 @@ class Flat:
         return round(um / self.dbu)
 
     def place(self, point):
-        return f"({_number(point.x * self.dbu)}, {_number(point.y * self.dbu)})"
+        return f"({number(point.x * self.dbu)}, {number(point.y * self.dbu)})"
 
     def _labels(self, text):
         """Top-cell labels of a name, as (metal, point), read before the cell is flattened."""
@@ -203,11 +165,6 @@ class Flat:
         return diffusion.not_interacting(reached)
 
 
-def _number(value):
-    text = f"{value:.3f}".rstrip("0").rstrip(".")
-    return "0" if text == "-0" else text
-
-
 def _open(openings):
     return f", open at {' and '.join(openings)}" if openings else ""
 
@@ -262,7 +219,7 @@ def _body_taps(flat, buried, name):
             continue
         for diffusion in flat.far_from(well, here, nmos).each():
             findings.append(f"NMOS at {flat.place(diffusion.bbox().center())} in {name} lies more than "
-                            f"{_number(BODY_REACH)} um from the body tap of its p-well (LU.b)")
+                            f"{number(BODY_REACH)} um from the body tap of its p-well (LU.b)")
     return findings
 
 
@@ -291,8 +248,8 @@ def _ring_faults(flat, ring, name, ground):
         if contacts.is_empty():
             return [f"{name} is not connected to {flat.ground}"]
     on = f" on {flat.ground}" if ground else ""
-    return [f"{name} has contacts{on} {_number(gap)} um apart at {flat.place(point)}, over the "
-            f"{_number(CONTACT_GAP)} um that LU.c1 and LU.d1 allow"
+    return [f"{name} has contacts{on} {number(gap)} um apart at {flat.place(point)}, over the "
+            f"{number(CONTACT_GAP)} um that LU.c1 and LU.d1 allow"
             for point, gap in flat.tie_gaps(ring, contacts)]
 
 
@@ -341,16 +298,7 @@ def main(argv=None):
             print(f"{path}: {cell}: {finding}")
         findings += len(found)
 
-    count = len(options.files)
-    layouts = f"{count} layout{'s' if count != 1 else ''}"
-    if failed:
-        print(f"guard-ring check: failed, {failed} of {layouts} could not be judged")
-        return 2
-    if findings:
-        print(f"guard-ring check: {findings} finding{'s' if findings != 1 else ''} in {layouts}")
-        return 1
-    print(f"guard-ring check: clean, {layouts}")
-    return 0
+    return verdict("guard-ring check", findings, failed, len(options.files))
 
 
 if __name__ == "__main__":

@@ -29,7 +29,7 @@ which holds every row, cell and fault not met or not built yet.
 
 On a fresh machine, from the project's root:
 
-    make          # installs the Python packages, builds every netlist, layout and bench deck from source, runs the guard-ring, body-map and drain checks and signoff run signoff/pump.toml
+    make          # installs the Python packages, builds every netlist, layout and bench deck from source, runs the guard-ring, dummy-ring, body-map and drain checks and signoff run signoff/pump.toml
     make test     # runs the tests
 
 `make` writes netlists to build/netlist, layouts to build/gds, bench decks to build/bench and the

@@ -8,11 +8,11 @@ the corners that its rows name. The phase bench also runs its 40 mismatch sample
 
 | bench | rows | what it runs | figures |
 |---|---|---|---|
-| load | vout_1u, forward_load, efficiency | `pump_fbb` from rest with 20 pF on VOUT and the 1 uA load on VLOAD, 1,100 cycles | `vout`, `forward_v`, `efficiency_pct`, `iload_ua`, `release_v`, `release_margin_v`, `release_us` |
+| load | vout_1u, forward_load, efficiency | `pump_fbb` from rest with 20 pF on VOUT and the 1 uA load on VLOAD, until 151 cycles after release and at least 500 cycles | `vout`, `forward_v`, `efficiency_pct`, `iload_ua`, `release_v`, `release_margin_v`, `release_us` |
 | gain | fbb_gain, forward_gain | `pump_fbb` and `pump_twin`, each VOUT held at 0.9 V by its own source, 200 cycles | `ratio`, `forward_v`, `fbb_ua`, `twin_ua` |
-| startup | startup, forward_startup | `pump_fbb` from rest onto 20 pF, 800 cycles | `time_us`, `forward_v` |
+| startup | startup, forward_startup | `pump_fbb` from rest onto 20 pF, until 10 cycles after VOUT reaches 0.8 V | `time_us`, `forward_v` |
 | phase | mismatch, mismatch_nominal | `pump_fbb` into 20 pF and the 1 uA load from its periodic steady state, 8 cycles | `mismatch_pct`, `charge_ck_fc`, `charge_ckb_fc` |
-| switch_ramp | switch_current_low, switch_current_low_hot, switch_current_on, switch_drop | `load_switch` alone, VOUT ramped from 0 V to 1.6 V and back over 20,500 us, the 1 uA load on VLOAD | `v_on`, `v_off`, `hysteresis_v`, `i_low_na`, `i_rise_na`, `i_after_na`, `i_on_na`, `drop_mv` |
+| switch_ramp | switch_v_on, switch_current_low, switch_current_low_hot, switch_current_on, switch_drop | `load_switch` alone, VOUT ramped from 0 V to 1.6 V and back over 20,500 us, the 1 uA load on VLOAD | `v_on`, `v_off`, `hysteresis_v`, `i_low_na`, `i_rise_na`, `i_after_na`, `i_on_na`, `drop_mv` |
 | restart, restart_long | restart_40us, restart_100us | `pump_fbb` from its settled state at slow_cold, VIN and both clocks off for 40 us in one deck and for 100 us in the other, which make writes from the first, 750 and 1,350 cycles | `vload_40us`, `vload_100us` |
 
 ## Common parts
@@ -72,7 +72,7 @@ before the end of the run, the period taken from CK's rising edges.
 | `release_margin_v` | mean V(VOUT) over the last 50 cycles less `release_v` |
 | `ratio` | mean current into Vfbb over the mean current into Vtwin, over the last 50 cycles |
 | `time_us` | first rising crossing of V(VOUT) through 0.8 V, interpolated between samples |
-| `forward_v` | largest V(p side) - V(n side) of any junction over the run, or over the last 50 cycles in the gain bench |
+| `forward_v` | largest V(p side) - V(n side) of any junction over the run, over the last 50 cycles in the gain bench, and from rest to the first crossing of 0.8 V in the start-up bench |
 | `mismatch_pct` | 100 times the difference of the mean charges that the pump delivers in a CK-high and a CKB-high half over their mean, each the charge through Vpump into the output capacitor and through Vsense into the load, halves from the rising to the falling crossing of each clock through its midpoint, over the last 6 cycles |
 | `vload_40us`, `vload_100us` | mean V(VLOAD) over the last 50 cycles before the next outage or the end of the run, named by the length of the outage before them. An outage is an interval with VIN under half its highest value |
 
@@ -84,9 +84,12 @@ over U2 by up to 0.88 V in the first step, a state that no pump reaches. The scr
 the largest forward bias of the whole run as a comment line.
 
 A missing, truncated or garbled raw file, a run shorter than the cycles to average, a clock with
-too few edges, a junction net without a vector, a ratio over a current that is not positive and a
-VOUT that never reaches 0.8 V each stop the script with a message and a non-zero exit, and
-signoff then fails the row. tests/test_measure.py and tests/test_junctions.py hold these cases.
+too few edges, a junction net without a vector, a ratio over a current that is not positive, a
+VOUT that never reaches 0.8 V and a load run whose window starts fewer than 100 cycles after the
+switch releases each stop the script with a message and a non-zero exit, and signoff then fails
+the row. tests/test_measure.py, tests/test_switch_measure.py and tests/test_junctions.py hold these
+cases, among them a start-up run that stops just before 0.8 V and a load run cut off three cycles
+into its window after release.
 
 ## Hand checks
 
