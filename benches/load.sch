@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pump_fbb from rest with 20 pF on VOUT and the 1 uA NMOS mirror on VLOAD, with the well bipolars at NPN beta 20.} 80 -260 0 0 0.3 0.3 {}
-T {The run stops 151 cycles after VLOAD first passes 0.3 V and not before 500 cycles, or after 2,000 cycles where the switch never releases.} 80 -230 0 0 0.3 0.3 {}
+T {Once VLOAD has passed 0.3 V the run stops 151 cycles after it passes VOUT / 2 and not before 500 cycles, or after 2,000 cycles where the switch never releases.} 80 -230 0 0 0.3 0.3 {}
 T {obelo.measure reads bench.raw and prints the mean VLOAD and the efficiency over the last 50 cycles, the release level,} 80 -200 0 0 0.3 0.3 {}
 T {and the largest forward bias of any junction over the run. Vsense carries the load current.} 80 -170 0 0 0.3 0.3 {}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=vin}
@@ -86,14 +86,19 @@ C {lab_pin.sym} 1460 130 0 0 {name=l52 sig_type=std_logic lab=gate}
 C {isource.sym} 1460 100 0 0 {name=Iref value=0.92u}
 C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=50n edge=1n cycles=2000 steps=10 sense=0.3 settle=151 least=500
 .csparam period=\{period\} sense=\{sense\} settle=\{settle\} least=\{least\}
+Ehalf half_vout 0 vout 0 0.5
 .tran \{period/steps\} \{cycles*period\} uic
 .control
-save v(vin) v(ck) v(ckb) v(vout) v(vload) v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4) i(vin) i(vck) i(vckb) i(vsense)
+save v(vin) v(ck) v(ckb) v(vout) v(vload) v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4) i(vin) i(vck) i(vckb) i(vsense) v(half_vout)
 set filetype=binary
 stop when v(vload) > $&sense
 run
 let last = length(time) - 1
 if v(vload)[last] > sense
+delete all
+stop when v(vload) > v(half_vout)
+resume
+let last = length(time) - 1
 let finish = time[last] + settle*period
 if finish < least*period
 let finish = least*period

@@ -135,7 +135,8 @@ commit 2e5dc77, whose ``signoff run signoff/pump.toml`` ran every bench on the e
      - The load bench in every sign-off run, with the NMOS mirror on VLOAD from the first step
        and the load switch in ``pump_fbb`` (doc/load_switch.md). VLOAD settles at 1.427 V at
        slow_cold, 1.306 V at typical and 1.088 V at fast_hot, and vout_1u is met. The
-       planted fault switch_closed ties the pass device's gate to ground, and vout_1u catches it.
+       planted fault switch_closed ties the pass device's gate to ground, and the switch bench's
+       switch_v_on row catches it (case 23).
        The restart bench at slow_cold misses both restart rows (the paragraph under this table).
    * - 12
      - The models leave out the vertical NPN of each isolated well (n+ emitter, p-well base,

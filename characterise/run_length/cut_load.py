@@ -26,8 +26,7 @@ def figures(wave, end, cycles=50):
 
 def stops(wave, least, settle, after):
     """The ends to compare: the whole run, the least run, each count of cycles after release, and the deck's own
-    stop, after cycles past release but not before the least run. The deck senses the release where VLOAD passes
-    0.3 V, a few samples before the measurement's own release, which this leaves out."""
+    stop, after cycles past release but not before the least run."""
     release = first_release(wave)
     if release is None:
         raise MeasureError("the load switch never releases")

@@ -117,13 +117,47 @@ The kit devices of the forward-bias check are 400 in parallel, so that the junct
 
 | bench | cycles | steps a cycle | why |
 |---|---|---|---|
-| load | 1,100 | 10 | the switch releases at 94.5 us at slow_cold, 105 cycles before the window of the last 50 begins |
+| load | 151 after release and at least 500, at most 2,000 | 10 | the window of the last 50 cycles starts 100 cycles after the switch releases, and VLOAD still creeps up for about 40 us after start at typical and fast_hot |
 | gain | 200 | 20 | from the initial voltages above, the ratio settles within the first 50 cycles at typical and fast_hot, and reads 3 % low at slow_cold (Results) |
-| startup | 800 | 20 | slow_cold reaches 0.8 V at 61 us |
+| startup | 10 after VOUT reaches 0.8 V, at most 800 | 20 | the start-up ends at 0.8 V, and slow_cold reaches it at 62 us |
 | phase | 8 | 600 | started from the steady state, each half carries its final charge from the first cycle |
 | switch_ramp | 20,500 steps of 1 us | | 0.16 mV a step, slow beside the detector's settling |
 | restart | 750 | 10 | 5 us settled, 40 us off, 30 us on |
 | restart_long | 1,350 | 10 | 5 us settled, 100 us off, 30 us on |
+
+The load and start-up decks stop on their own waveforms, because the corners are locked and the
+run that a figure needs differs by corner. Each `.control` block sets a breakpoint with `stop
+when`, and once it is reached sets a second one at the time computed from the first and resumes.
+The start-up deck stops 10 cycles after VOUT first passes 0.8 V. The load deck senses the release
+where VLOAD passes 0.3 V, half the 0.6 V floor that switch_v_on sets on the release level, and
+stops 151 cycles later, or at 500 cycles where that comes first. The measurement reads the release
+where VLOAD passes VOUT / 2, a few samples later, and refuses a window that starts fewer than 100
+cycles after it, so the deck runs one cycle more than that. Where the breakpoint is never reached
+the run goes on to its last cycle, 800 for the start-up and 2,000 for the load, and the figure
+then fails its row.
+
+characterise/run_length/cut_load.py measures the load bench's figures on its waveforms cut off
+at earlier times. On the 1,100-cycle waveforms of the CI run at commit e2c3ee6 it gave these.
+
+| corner | release | cut at | mean VLOAD | efficiency |
+|---|---|---|---|---|
+| typical | 13.84 us | 110 us, the whole run | 1.30564 V | 13.6031 % |
+| typical | | 23.94 us, 101 cycles after release | 1.30206 V | 13.5583 % |
+| typical | | 43.94 us, 301 cycles after release | 1.30534 V | 13.6227 % |
+| typical | | 50 us, the deck's stop | 1.30553 V | 13.6174 % |
+| slow_cold | 94.45 us | 110 us, the whole run | 1.42658 V | 58.3584 % |
+| slow_cold | | 104.55 us, 101 cycles after release | 1.42186 V | 58.1844 % |
+| slow_cold | | 109.55 us, the deck's stop | 1.42639 V | 58.3498 % |
+| fast_hot | 11.04 us | 110 us, the whole run | 1.08771 V | 5.98636 % |
+| fast_hot | | 21.14 us, 101 cycles after release | 1.08405 V | 5.95658 % |
+| fast_hot | | 41.14 us, 301 cycles after release | 1.08742 V | 5.98422 % |
+| fast_hot | | 50 us, the deck's stop | 1.08765 V | 5.98585 % |
+
+VLOAD still rises by about 3.4 mV from 100 to 300 cycles after release and by under 0.3 mV in the
+100 cycles after that, so a stop 151 cycles after release alone would read about 1.6 mV low at
+typical and fast_hot. The floor of 500 cycles keeps those corners within 0.11 mV and 0.06 mV of the whole run.
+At slow_cold VLOAD is still rising at 110 us, and the deck's stop reads 0.19 mV under the
+1,100-cycle run. Both read under the settled value, which is the safe side of a minimum.
 
 The figures were compared at other step counts on the extracted `pump_fbb` at typical with
 `signoff sim`, before the load switch was added. In the load bench 10, 20 and 50 steps gave VOUT

@@ -53,6 +53,11 @@ benches on VLOAD. `python3 -m obelo.measure switch_ramp` prints these figures.
 | `i_on_na` | the larger of `i_rise_na` and `i_after_na` |
 | `drop_mv` | the largest VOUT - VLOAD while released with the load carrying at least 0.9 uA |
 
+The row switch_v_on holds `v_on` to at least 0.6 V at every corner, so that the switch stays off
+while VOUT rises below 0.6 V. A switch stuck closed conducts from the first step of the ramp and
+releases where the pass device first carries the load's 1 uA, far under that floor, so the planted
+fault switch_closed is held to this row and costs three short switch runs.
+
 tests/test_switch_measure.py holds each figure just past its limit, both orders wherever a
 largest is picked, and missing or garbled waveforms. tests/test_hand_checks.py compares `v_on`
 and `v_off` from a transient run of tests/cases/hand/switch_levels.cir with DC sweeps of VOUT up
@@ -80,7 +85,7 @@ start-up and restart benches on the extracted `pump_fbb`.
 
 | figure | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| `v_on` | | 0.941 V | 1.270 V | 0.746 V |
+| `v_on`, switch_v_on | at least 0.6 V | 0.941 V | 1.270 V | 0.746 V |
 | `v_off` | | 0.683 V | 1.041 V | 0.642 V |
 | `hysteresis_v` | | 0.258 V | 0.229 V | 0.104 V |
 | `i_low_na`, below 0.8 V | at most 5 nA (50 nA at fast_hot) | 6.94 nA | 0.23 nA | 27.4 nA |
