@@ -6,11 +6,14 @@ changes, and budgets. Cases 1 to 10 were worked with a schematic-level rebuild o
 capacitors, the kit's PSP models) and an ideal-switch model. Cases 11 and 12 came from a second
 reading of the plan and were simulated with the decks in characterise/restart and
 characterise/well_bipolar. Cases 13 and 14 came from a reading of the plan with the load switch
-added, with short schematic-level cases at the kit corners. This table keeps each case, how
+added, with short schematic-level cases at the kit corners. Cases 23 and 24 came from a reading
+of the plan with the drop-out on a falling VOUT, the sizing study, the dummy-ring check and the CI
+budget added, on copies of the signed-off decks of the extracted pumps. The review's cases 15 to
+22 and 25 to 27 are not in this table yet. This table keeps each case, how
 severe it is, what the plan does about it, and the run that now covers it. A run that belongs to
 a later part of the plan is named as not built yet. The bench figures come from ``.ci/run`` at
 commit 2e5dc77, whose ``signoff run signoff/pump.toml`` ran every bench on the extracted cells
-(doc/benches.md).
+(doc/benches.md), where a case names no other commit.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +184,36 @@ commit 2e5dc77, whose ``signoff run signoff/pump.toml`` ran every bench on the e
        V_off is 1.041 V at slow_cold, above the 0.841 V where the pump's current into
        a held VOUT falls to 1.05 uA, and 0.683 V and 0.642 V at typical and fast_hot,
        where the pump delivers over 8 uA from 0.5 V up.
+   * - 23
+     - The CI budget did not close with the MOS part planned for the pumped nodes. Extraction
+       writes one line for each finger of at most 100 um2, so 4 x 400 um2 on each pumped node of
+       stages 1 to 3 takes ``pump_fbb`` from 208 to 304 device lines and 100 cycles of the
+       slow_cold load deck from 32.1 s to 45.8 s. Scaled from the 56.4 min run at commit 8cdc341,
+       that is about 64 min on two cores.
+     - Blocks CI.
+     - The start-up bench stops 10 cycles after VOUT reaches 0.8 V. The load bench stops 151
+       cycles after the switch releases and not before 500 cycles, which gives 500 cycles at
+       typical and fast_hot and about 1,096 at slow_cold. The fault switch_closed is held to
+       switch_v_on, a floor of 0.6 V on the switch bench's release level, instead of the load
+       bench at three corners. Each change records its CI time in doc/benches.md before it
+       lands.
+     - ``.ci/run`` at commit cdd8f72 against e2c3ee6, both on two cores of one machine at the same
+       time: 30.0 min against 47.9 min for the whole run, and 83 s against 730 s for the faults
+       (doc/benches.md). tests/test_bench_stops.py runs both decks' stops on ideal
+       sources, and tests/test_measure.py and tests/test_switch_measure.py refuse a start-up run
+       that ends before 0.8 V and a load run whose window starts fewer than 100 cycles after
+       release.
+   * - 24
+     - The restart benches ran at slow_cold only, while sign-off runs the project's own benches at
+       typical and both extremes.
+     - Blocks a requirement.
+     - Both restart rows at three corners, paid for by the savings of case 23.
+     - Not built yet. The restart rows still run at slow_cold only, where they miss (0.049 V and
+       0.057 V). Trial runs of both restart decks with ``signoff sim`` on the cells of commit
+       e2c3ee6 met both rows at typical (1.305 V) and at fast_hot (1.087 V). Their four runs took
+       185 s to 287 s each on one core, about 950 s in all or 475 s on two cores, against the
+       1,073 s that case 23 took off the whole run. With the MOS part the estimate for CI is
+       about 52 min on two cores (doc/benches.md).
 
 Two concerns came without numbers. An ABBA pair whose end diffusions both belong to one device
 loads U and D unequally, so the plan asks for equal drain diffusion in the extracted netlist of

@@ -41,7 +41,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=str(RUN), help="the load bench's folder of a signoff run")
     parser.add_argument("--least", type=int, default=500, help="the fewest cycles a run takes")
-    parser.add_argument("--settle", type=int, nargs="+", default=[101, 201, 301, 401],
+    parser.add_argument("--settle", type=int, nargs="+", default=[101, 151, 301, 401],
                         help="cycles after release at which to cut")
     parser.add_argument("--after", type=int, default=151, help="cycles after release at which the deck stops")
     options = parser.parse_args()

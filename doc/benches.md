@@ -129,12 +129,16 @@ The load and start-up decks stop on their own waveforms, because the corners are
 run that a figure needs differs by corner. Each `.control` block sets a breakpoint with `stop
 when`, and once it is reached sets a second one at the time computed from the first and resumes.
 The start-up deck stops 10 cycles after VOUT first passes 0.8 V. The load deck senses the release
-where VLOAD passes 0.3 V, half the 0.6 V floor that switch_v_on sets on the release level, and
-stops 151 cycles later, or at 500 cycles where that comes first. The measurement reads the release
-where VLOAD passes VOUT / 2, a few samples later, and refuses a window that starts fewer than 100
-cycles after it, so the deck runs one cycle more than that. Where the breakpoint is never reached
-the run goes on to its last cycle, 800 for the start-up and 2,000 for the load, and the figure
-then fails its row.
+as the measurement reads it, where VLOAD passes VOUT / 2, through a controlled source that holds
+half of VOUT on a node of the bench. It looks for that only once VLOAD has passed 0.3 V, half the
+0.6 V floor that switch_v_on sets on the release level, because both start at ground. It stops 151
+cycles after the release, or at 500 cycles where that comes later. The measurement refuses a window
+that starts fewer than 100 cycles after the release, and the deck runs one cycle more than it needs.
+Where a breakpoint is never reached the run goes on to its last cycle, 800 for the start-up and
+2,000 for the load, and the figure then fails its row. A first version counted the 151 cycles from
+VLOAD passing 0.3 V, which at slow_cold comes 9 cycles before the release, and the measurement
+refused its run. tests/test_bench_stops.py runs both decks' own run blocks on ideal sources and
+checks where each stops.
 
 characterise/run_length/cut_load.py measures the load bench's figures on its waveforms cut off
 at earlier times. On the 1,100-cycle waveforms of the CI run at commit e2c3ee6 it gave these.
@@ -143,21 +147,25 @@ at earlier times. On the 1,100-cycle waveforms of the CI run at commit e2c3ee6 i
 |---|---|---|---|---|
 | typical | 13.84 us | 110 us, the whole run | 1.30564 V | 13.6031 % |
 | typical | | 23.94 us, 101 cycles after release | 1.30206 V | 13.5583 % |
+| typical | | 28.94 us, 151 cycles after release | 1.30401 V | 13.5961 % |
 | typical | | 43.94 us, 301 cycles after release | 1.30534 V | 13.6227 % |
 | typical | | 50 us, the deck's stop | 1.30553 V | 13.6174 % |
+| typical | | 53.94 us, 401 cycles after release | 1.30560 V | 13.6154 % |
 | slow_cold | 94.45 us | 110 us, the whole run | 1.42658 V | 58.3584 % |
 | slow_cold | | 104.55 us, 101 cycles after release | 1.42186 V | 58.1844 % |
-| slow_cold | | 109.55 us, the deck's stop | 1.42639 V | 58.3498 % |
+| slow_cold | | 109.55 us, 151 cycles after release, the deck's stop | 1.42639 V | 58.3498 % |
 | fast_hot | 11.04 us | 110 us, the whole run | 1.08771 V | 5.98636 % |
 | fast_hot | | 21.14 us, 101 cycles after release | 1.08405 V | 5.95658 % |
+| fast_hot | | 26.14 us, 151 cycles after release | 1.08612 V | 5.96473 % |
 | fast_hot | | 41.14 us, 301 cycles after release | 1.08742 V | 5.98422 % |
 | fast_hot | | 50 us, the deck's stop | 1.08765 V | 5.98585 % |
+| fast_hot | | 51.14 us, 401 cycles after release | 1.08766 V | 5.98598 % |
 
-VLOAD still rises by about 3.4 mV from 100 to 300 cycles after release and by under 0.3 mV in the
-100 cycles after that, so a stop 151 cycles after release alone would read about 1.6 mV low at
-typical and fast_hot. The floor of 500 cycles keeps those corners within 0.11 mV and 0.06 mV of the whole run.
-At slow_cold VLOAD is still rising at 110 us, and the deck's stop reads 0.19 mV under the
-1,100-cycle run. Both read under the settled value, which is the safe side of a minimum.
+At typical and fast_hot VLOAD still rises by about 3.3 mV from 100 to 300 cycles after release and
+by under 0.3 mV in the 100 cycles after that, so a stop 151 cycles after release alone would read
+1.6 mV low there. The floor of 500 cycles keeps those corners within 0.11 mV and 0.06 mV of the
+whole run. At slow_cold VLOAD is still rising at 110 us, and the deck's stop reads 0.19 mV under
+the 1,100-cycle run. Each cut reads under the longer run, which is the safe side of a minimum.
 
 The figures were compared at other step counts on the extracted `pump_fbb` at typical with
 `signoff sim`, before the load switch was added. In the load bench 10, 20 and 50 steps gave VOUT
@@ -203,27 +211,28 @@ what sets the bias stage in one state or the other.
 
 ## Results
 
-These figures come from `.ci/run` on a fresh clone of main at commit 2e5dc77, run on two cores.
+These figures come from `.ci/run` on a fresh clone of main at commit cdd8f72, run on two cores.
 `signoff run signoff/pump.toml` simulated every bench on the netlists that it had extracted from
 the layouts just built. vout_1u, mismatch and core_area hold. Every other row of the
 specification misses at one corner at least, and signoff/pending lists each with its figure.
 
 | row | limit | typical | slow_cold | fast_hot | worst margin |
 |---|---|---|---|---|---|
-| vout_1u | at least 0.9 V | 1.306 V | 1.427 V | 1.088 V | +0.188 V at fast_hot |
+| vout_1u | at least 0.9 V | 1.306 V | 1.426 V | 1.088 V | +0.188 V at fast_hot |
 | fbb_gain | at least 1.2 | 1.734 | 6.95 | 1.020 | -0.180 at fast_hot |
 | startup | at most 50 us | 2.75 us | 61.9 us | 1.50 us | -11.9 us at slow_cold |
 | forward_load | at most 0.45 V | 0.761 V | 0.765 V | 0.723 V | -0.315 V at slow_cold |
 | forward_gain | at most 0.45 V | 0.678 V | 0.675 V | 0.688 V | -0.238 V at fast_hot |
-| forward_startup | at most 0.45 V | 0.761 V | 0.763 V | 0.723 V | -0.313 V at slow_cold |
+| forward_startup | at most 0.45 V | 0.652 V | 0.603 V | 0.620 V | -0.202 V at typical |
 | mismatch | at most 10 % in each of 40 samples | 0.79 % to 5.18 %, median 3.46 % | | | +4.82 % |
 | core_area | at most 30,000 um2 | 27,524 um2 | | | +2,476 um2 |
-| efficiency (stretch) | at least 50 % | 13.6 % | 58.4 % | 6.0 % | -44.0 % at fast_hot |
+| efficiency (stretch) | at least 50 % | 13.6 % | 58.3 % | 6.0 % | -44.0 % at fast_hot |
 
 The project's own rows are these. doc/load_switch.md gives the switch's figures in full.
 
 | row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
+| switch_v_on | at least 0.6 V | 0.941 V | 1.270 V | 0.746 V |
 | switch_current_low, switch_current_low_hot | at most 5 nA, 50 nA at fast_hot | 6.94 nA | 0.23 nA | 27.4 nA |
 | switch_current_on | at most 50 nA | 33.2 nA | 23.8 nA | 72.7 nA |
 | switch_drop | at most 10 mV | 3.38 mV | 1.71 mV | 3.50 mV |
@@ -233,8 +242,8 @@ The project's own rows are these. doc/load_switch.md gives the switch's figures 
 
 With the load switch the pump starts from rest into its load at every corner. The switch
 releases at 13.8 us at typical, 94.5 us at slow_cold and 11.0 us at fast_hot, and the mean VLOAD
-then sits 1.6 mV to 4.6 mV under the mean VOUT. At slow_cold the pump, no longer loaded while VOUT is low, reaches 1.43 V
-and converts 58.4 % of its input power, the one corner where the stretch row holds. The pump
+then sits 1.7 mV to 4.8 mV under the mean VOUT. At slow_cold the pump, no longer loaded while VOUT is low, reaches 1.43 V
+and converts 58.3 % of its input power, the one corner where the stretch row holds. The pump
 reaches 0.8 V at slow_cold in 61.9 us without the load, 0.9 us later than before the switch, and
 against 42.5 us at schematic level. By the rule of design review finding 13 the wiring of 73 fF
 to 106 fF on each pumped node is worth 13 us to 19 us (doc/floorplan.md), while the well bipolars
@@ -243,69 +252,104 @@ moved the schematic start-up by 0.1 us (characterise/well_bipolar). The gain rat
 settling at the end of the run. A run of 1,000 cycles from rest with `signoff sim`, before the
 switch, gave 7.20 there, 3 % above the 6.98 of 200 cycles then, which changes no verdict.
 
-The largest forward bias lies on the stage-1 PMOS well on ground under U1 in the load and
-start-up benches, and on the stage-3 NMOS well on V4 over U3 or the same stage-1 well in the gain
-bench. These are the two junctions of design review finding 10.
+The largest forward bias lies on the stage-1 PMOS well on ground under U1 in the load bench, on
+the stage-3 NMOS well on V4 over U3 during the start-up, and on that well or the same stage-1 well
+in the gain bench. These are the two junctions of design review finding 10.
+
+### Figures that moved with the run lengths
+
+The CI run at commit e2c3ee6 ran the load bench for 1,100 cycles and the start-up bench for 800
+at every corner. Only the figures of those two benches moved, and values.csv of the two runs
+agrees in every other figure to all of its digits.
+
+| row | corner | e2c3ee6 | cdd8f72 | why |
+|---|---|---|---|---|
+| vout_1u | typical | 1.30564 V | 1.30553 V | the window of the last 50 cycles ends at 50 us instead of 110 us, and VLOAD still creeps up |
+| vout_1u | slow_cold | 1.42658 V | 1.42639 V | the run ends at 109.55 us instead of 110 us while VLOAD still rises |
+| vout_1u | fast_hot | 1.08771 V | 1.08765 V | as at typical |
+| efficiency | typical | 13.6031 % | 13.6174 % | the same window |
+| efficiency | slow_cold | 58.3584 % | 58.3498 % | the same window |
+| efficiency | fast_hot | 5.98636 % | 5.98586 % | the same window |
+| forward_startup | typical | 0.760644 V | 0.651911 V | the figure now ends at 0.8 V, and the old one came at 66.2 us from the unloaded pump long after the start-up |
+| forward_startup | slow_cold | 0.763098 V | 0.60298 V | the old one came at 80.0 us, the last step of the run |
+| forward_startup | fast_hot | 0.723322 V | 0.619583 V | the old one came at 19.8 us |
+
+Before, the start-up bench's forward bias was its largest over 80 us, and each of the three came
+from the stage-1 PMOS well on ground under U1 of the unloaded pump settled at VOUT of about 1.4 V.
+The row's own name and the start-up row end the start-up at VOUT = 0.8 V, so forward_startup now
+takes the largest from rest to that crossing. The loaded pump from rest to its settled state is
+the load bench's, and forward_load holds it at 0.761 V to 0.765 V on that same well. No row holds
+the unloaded pump after its start-up any longer. The script still prints the largest over the
+whole run as a comment line.
 
 The planted fault cap_halved halves C1U in the schematic, and so in the layout. It is held to
 mismatch_nominal, the phase bench's nominal run, so that the fault reruns one phase run where the
 mismatch row would rerun 40. The nominal mismatch is 172 % with it, against 3.04 % without, and
 the row fails as it must. The planted fault switch_closed ties the gate of the switch's pass
-device to ground in the schematic, and so in the layout. The pump then starts from rest into its
-load, VLOAD stays at 0.035 V at slow_cold, and vout_1u fails there as it must, while it holds at
-typical (1.306 V) and fast_hot (1.088 V).
+device to ground in the schematic, and so in the layout. The switch bench then reads a release at
+0.370 V at typical, 0.456 V at slow_cold and 0.269 V at fast_hot, where the pass device first
+carries the load's 1 uA, and switch_v_on fails at every corner as it must. The fault
+dummy_strip_missing removes one strip of every dummy ring in the layout only, and the dummy-ring
+check flags `moscap_test` (doc/primitives.md).
 
 ## Time
 
-signoff ran two simulations at a time on the two cores, in the order of the rows, and ran DRC,
-extraction and LVS beside the first load runs. The times are those of each run, from its deck to
-the end of its post script, in the CI run of the results above.
+signoff runs two simulations at a time on the two cores, in the order of the rows, beside DRC,
+extraction and LVS. The times below are those of each run, from its deck to the end of its post
+script. They come from two runs of `.ci/run` on fresh clones, one at commit e2c3ee6 before the
+run lengths changed and one at commit cdd8f72 after, which ran at the same time on two cores each
+of one eight-core machine, so that both saw the same load.
 
 | bench | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| load (1,100 cycles) | 412 s | 385 s | 406 s |
-| gain (200 cycles, two pumps) | 163 s | 153 s | 145 s |
-| startup (800 cycles) | 294 s | 229 s | 322 s |
-| phase (8 cycles, each of 40 samples) | 21 s to 35 s, median 30 s | | |
-| phase, nominal pump | 26 s | | |
-| switch_ramp | 17 s | 17 s | 19 s |
-| restart (750 cycles) | | 160 s | |
-| restart_long (1,350 cycles) | | 225 s | |
+| load, before (1,100 cycles) | 443 s | 388 s | 410 s |
+| load, after (500, 1,096 and 500 cycles) | 243 s | 369 s | 182 s |
+| startup, before (800 cycles) | 312 s | 256 s | 326 s |
+| startup, after (38, 629 and 25 cycles) | 21 s | 204 s | 12 s |
+| gain (200 cycles, two pumps), before and after | 168 s, 160 s | 160 s, 158 s | 162 s, 175 s |
+| phase (8 cycles, each of 40 samples), before | 21 s to 35 s, median 25 s | | |
+| phase, after | 25 s to 35 s, median 30 s | | |
+| phase, nominal pump, before and after | 23 s, 28 s | | |
+| switch_ramp, before and after | 12 s, 12 s | 13 s, 11 s | 12 s, 12 s |
+| restart (750 cycles), before and after | | 131 s, 132 s | |
+| restart_long (1,350 cycles), before and after | | 198 s, 215 s | |
 
-The faults took 981 s. Most of it went to switch_closed, whose load runs with the switch closed
-took 606 s at typical, 605 s at slow_cold and 367 s at fast_hot, the last one alone on its core.
+The faults took 730 s before and 83 s after. Before, switch_closed reran the load bench with the
+switch closed, 464 s at typical, 465 s at slow_cold and 258 s at fast_hot. After, it reruns the
+switch bench, 27 s, 27 s and 14 s. The new fault dummy_strip_missing took 11 s.
 
 ## CI time
 
-The same CI run gives these times, which `.ci/run` prints for each step and signoff for each
-check.
+The same two runs give these times, which `.ci/run` prints for each step and signoff for each
+check, in the form of the plan's budget.
 
-| step | budget in the plan | measured |
-|---|---|---|
-| install, tests and build | 10 min | 76 s (9 s, 41 s and 26 s) |
-| DRC, LVS and extraction of seven cells | 5 min | 388 s, beside the load runs |
-| load, gain and start-up benches at three corners | 14 min | 1,407 s from the first run to the last |
-| 40 samples of the phase bench | 5 min | 738 s, partly beside the start-up runs |
-| switch and restart benches | | 246 s from the first run to the last, beside the last phase samples |
-| faults | 15 min | 981 s |
-| whole run | 60 min | 3,144 s (52.4 min) |
+| step | e2c3ee6 | cdd8f72 | budget |
+|---|---|---|---|
+| tests | 53 s | 57 s | 3 min with install and build |
+| DRC, LVS and extraction of eight cells | 395 s | 249 s | 5 min |
+| benches at three corners, 40 phase samples, switch and restart benches | 2,036 s | 1,600 s | 25 min |
+| faults | 730 s | 83 s | 15 min |
+| whole run | 2,874 s (47.9 min) | 1,801 s (30.0 min) | 60 min |
 
-The spec check took 2,070 s in all. The last CI run recorded here before the switch, at commit
-cdb4c03, took 2,015 s, and the switch's benches and fault account for most of the 1,129 s since.
-The load bench grew from 400 cycles of 20 steps to 1,100 cycles of 10 steps, because the switch
-releases at 94.5 us at slow_cold, and its three runs took 1,203 s against 394 s. The switch bench
-took 53 s, the restart decks 385 s, the nominal phase run 26 s and the switch_closed fault's load
-runs 1,578 s, while cap_halved reruns one phase run where it reran the 40 samples. A first
-arrangement with both outages in one deck, whose rows signoff started last, took 3,664 s
-(61.1 min) at commit 70d24ea, over the budget. Each outage now has a deck of its own, and the two
-decks run side by side. Little room is left for more benches at three corners.
+signoff runs its checks side by side, so the steps overlap and add up to more than the whole. The
+drawn checks are shorter after only because their DRC waited less for a core. An earlier run at
+e2c3ee6 on the same machine, beside other simulations on other cores, took 52.4 min with faults of
+1,046 s, and the run recorded at that commit before took 32.5 min, so the machine moves these
+times by half or more. The two runs above ran together to take that out of the comparison.
 
-The CI run at commit 8cdc341 added `moscap_test` to the cells that signoff checks (doc/primitives.md).
-It took 3,384 s (56.4 min) on two cores: tests 46 s, DRC, LVS and extraction of eight cells 360 s,
-the spec check 2,231 s and the faults 1,057 s, with SIGNOFF OPEN and a values.csv identical to that
-of commit 4abb314, whose run took 2,986 s (49.8 min). The benches are the same in both, and the
-rise is mostly the machine's. The run used 93.4 min of CPU against 79.9 min, and most bench runs
-took 15 % to 40 % longer (the load run at typical 425 s against 365 s). `moscap_test` alone, in a
-`signoff run` of that cell only on two cores, took 22 s of DRC and 1 s each of LVS and extraction,
-and its tests take about 10 s. In the CI run the drawn checks ended 87 s later than at 4abb314.
-Their back-end DRC deck waited about 5.5 min for a core and then ran in 14 s.
+What comes next needs the time. By design review case 23 the MOS part on the pumped nodes makes
+each pump deck about 1.43 times slower. Applied to the pump benches of the run at cdd8f72 (load,
+gain, start-up, phase and restart, 3,115 s of simulation) that adds about 1,340 s, or 670 s on two
+cores, which puts the whole run near 41 min. Both restart rows at typical and fast_hot add four
+runs of 185 s to 287 s on one core (design review case 24), about 950 s, or 1,360 s with the MOS
+part, which brings the estimate to about 52 min. These are estimates from the measured times, not
+runs.
+
+Before the run lengths changed, the CI runs recorded here were these. At commit cdb4c03, before
+the load switch, CI took 2,015 s. At commit 2e5dc77, with the switch, it took 3,144 s (52.4 min),
+because the load bench grew from 400 cycles of 20 steps to 1,100 cycles of 10 steps and the
+switch_closed fault reran it at three corners. A first arrangement with both outages in one deck,
+whose rows signoff started last, took 3,664 s (61.1 min) at commit 70d24ea. At commit 8cdc341,
+which added `moscap_test`, it took 3,384 s (56.4 min) with the same benches as 4abb314, whose run
+had taken 2,986 s (49.8 min). `moscap_test` alone, in a `signoff run` of that cell only on two
+cores, took 22 s of DRC and 1 s each of LVS and extraction.
