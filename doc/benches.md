@@ -166,6 +166,8 @@ by under 0.3 mV in the 100 cycles after that, so a stop 151 cycles after release
 1.6 mV low there. The floor of 500 cycles keeps those corners within 0.11 mV and 0.06 mV of the
 whole run. At slow_cold VLOAD is still rising at 110 us, and the deck's stop reads 0.19 mV under
 the 1,100-cycle run. Each cut reads under the longer run, which is the safe side of a minimum.
+The CI run at commit cdd8f72, whose load deck stops there, gave the same figures as the cuts at the
+deck's stop to all six digits, but for an efficiency of 5.98586 % at fast_hot.
 
 The figures were compared at other step counts on the extracted `pump_fbb` at typical with
 `signoff sim`, before the load switch was added. In the load bench 10, 20 and 50 steps gave VOUT
