@@ -155,10 +155,7 @@ def check_file(kit, path):
     """The cell name, the findings, the arrays and the lone units of one GDS file. Raises LayoutError when
     the file cannot be judged."""
     layout, top = read(path)
-    plates = Plates(kit, layout, top)
-    if plates.mim.is_empty():
-        return top.name, [], 0, 0
-    return (top.name,) + judge(plates)
+    return (top.name,) + judge(Plates(kit, layout, top))
 
 
 def main(argv=None):

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from cases.guard_ring import new_layout
+from obelo import load_kit
 from obelo.array import ArraySpec, capacitor_array
 from obelo.shapes import Drawing
 
@@ -16,12 +18,6 @@ REPOSITORY = Path(__file__).resolve().parents[2]
 SURVIVOR_NETLIST = REPOSITORY / "tests/fixtures/moscap/moscap_test.spice"
 SMALL = ArraySpec(w=10, l=10, counts={"A": 2, "B": 2}, nets={"A": ("TA", "BA"), "B": ("TB", "BB")})
 STEP = 5
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
 
 
 def region(kit, cell, name):
@@ -123,7 +119,6 @@ def lone(kit):
 
 def survivor(gds):
     """moscap_test built from its fixture netlist, with the left strip of its dummy ring removed."""
-    from obelo import load_kit
     sys.path.insert(0, str(REPOSITORY))
     from layout.moscap_test import build
 
