@@ -1,4 +1,4 @@
-* A wiring capacitor whose value was lost, so that its line reads as three nets
+* Written by hand in the form Magic extracts, with a wiring capacitor whose value was lost, so that its line reads as three nets
 .subckt pump_small VIN CK CKB VOUT GND
 X0 u1 CK cap_cmim l=25.8u w=25.8u
 X1 d1 CKB cap_cmim l=25.8u w=25.8u

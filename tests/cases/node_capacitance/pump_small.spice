@@ -19,15 +19,18 @@ Cw9 d1 GND 9f
 Cw10 D1 v1 1.5fF
 Cw11 U2 D2 1.2e-14
 Cw12 CK CKB 1.5e-13
+Cw13 CK d1 2.5e-15
+Cw14 D2 d1 4e-15
+Cw15 VOUT D2 3.5e-15
+Cw16 GND U2 1.1e-14
+Cw17 CK U2 2e-14
+Cw18 CKB d2 1.8e-14
+Cw19 D2 CK 6e-16
+Cw20 U2 v1 2.2e-15
+Cw21 u2 CKB 1.3e-15
+Cw22 D2 GND 7.7e-15
+Cw23 VIN GND 2.5e-14
 .ends pump_small
-
-* One stage whose largest antiphase coupling is split over lines in both orders
-.subckt pump_pick CK CKB GND
-Cp0 U1 D1 1.2e-14
-Cp1 d2 U1 1.6e-14
-Cp2 D1 u1 7e-15
-Cp3 U1 D3 1.8e-14
-.ends pump_pick
 
 .subckt bias_only VIN VOUT GND
 X0 VIN VOUT cap_cmim l=25.8u w=25.8u
