@@ -11,6 +11,7 @@ from obelo.checks.dummy_ring import REACH, main
 REPOSITORY = Path(__file__).resolve().parents[1]
 SMALL = "MIM array of 4 units at (10.9, 11.125) faces no MIM within 5 um along its"
 SPANS = {"left": "y = 0 to 22.25", "right": "y = 0 to 22.25", "bottom": "x = 0 to 21.8", "top": "x = 0 to 21.8"}
+FLANKED = "MIM array of 4 units at (22.7, 11.125) faces no MIM within 5 um along its"
 
 
 @pytest.fixture(scope="module")
@@ -64,6 +65,45 @@ def test_an_array_without_its_ring_is_flagged_on_every_side(kit, check):
     code, lines, _ = check(layout)
     assert code == 1
     assert findings(lines) == [f"{SMALL} {side} edge from {SPANS[side]} um" for side in SPANS]
+
+
+# dummy units outside the units' bounding box
+
+def test_an_array_flanked_by_dummy_units_passes(kit, check):
+    layout, _ = cases.array(kit, cases.FLANKED)
+    assert check(layout)[:2] == (0, ["dummy-ring check: clean, 1 layout"])
+
+
+def test_a_column_of_dummy_units_is_not_the_ring(kit, check):
+    layout, cell = cases.array(kit, cases.FLANKED)
+    cases.remove_strip(kit, cell, "right")
+    code, lines, _ = check(layout)
+    assert code == 1
+    assert findings(lines) == [f"{FLANKED} right edge from y = 0 to 22.25 um"]
+
+
+@pytest.mark.parametrize("spec", [cases.TWICE_FLANKED, cases.PARTLY], ids=["dummies", "partly_units"])
+def test_two_columns_of_dummy_units_pass(kit, check, spec):
+    layout, _ = cases.array(kit, spec)
+    assert check(layout)[:2] == (0, ["dummy-ring check: clean, 1 layout"])
+
+
+def test_a_dummy_of_another_size_is_not_absorbed(kit, check):
+    layout, cell = cases.array(kit, cases.FLANKED)
+    cases.narrow_right_column(kit, cell)
+    code, lines, _ = check(layout)
+    assert code == 1
+    assert findings(lines) == ["MIM array of 4 units at (16.8, 11.125) faces no MIM within 5 um along its right "
+                               "edge from y = 10 to 12.25 um"]
+
+
+def test_dummy_units_without_a_ring_are_flagged_around_them(kit, check):
+    layout, _ = cases.ringless(kit, cases.FLANKED)
+    code, lines, _ = check(layout)
+    assert code == 1
+    assert findings(lines) == [f"{FLANKED} {side} edge from {span} um" for side, span in
+                               (("left", "y = 0 to 22.25"), ("right", "y = 0 to 22.25"),
+                                ("bottom", "x = 0 to 45.4"), ("top", "x = 0 to 45.4"))]
 
 
 # just past each limit
@@ -135,6 +175,18 @@ def test_moscap_test_with_one_strip_removed_is_flagged(check, tmp_path):
                                "from y = -3.745 to 50.105 um"]
 
 
+# the pumps as built
+
+@pytest.fixture(scope="module")
+def pumps(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pump")
+    return [cases.pump(cell, folder / f"{cell}.gds") for cell in ("pump_fbb", "pump_twin")]
+
+
+def test_the_pumps_pass(check, pumps):
+    assert check(*pumps)[:2] == (0, ["dummy-ring check: clean, 2 layouts"])
+
+
 # cells without an array
 
 def test_a_cell_without_mim_says_so_and_passes(kit, check):
@@ -150,6 +202,24 @@ def test_a_lone_capacitor_is_not_an_array(kit, check):
     code, lines, _ = check(layout)
     assert code == 0
     assert lines[0].endswith("array_test: no MIM capacitor array (1 lone MIM capacitor), nothing found to check")
+
+
+def test_a_capacitor_beside_dummy_units_is_an_array(kit, check):
+    layout, _ = cases.lone_between_dummies(kit)
+    code, lines, _ = check(layout)
+    assert code == 1
+    assert findings(lines) == [f"MIM array of 1 unit at (16.8, 5) faces no MIM within 5 um along its {side} edge "
+                               f"from {span} um" for side, span in
+                               (("left", "y = 0 to 10"), ("right", "y = 0 to 10"), ("bottom", "x = 0 to 33.6"),
+                                ("top", "x = 0 to 33.6"))]
+
+
+def test_dummy_units_alone_are_no_array(kit, check):
+    layout, cell = cases.ringless(kit, cases.FLANKED)
+    cases.clear_units(kit, cell)
+    code, lines, _ = check(layout)
+    assert code == 0
+    assert lines[0].endswith("array_test: no MIM capacitor array, nothing found to check")
 
 
 def test_mim_without_metal5_under_it(kit, check):

@@ -10,7 +10,8 @@ from ..kit import KitError, load_kit
 from .gds import CONDUCTORS, LayoutError, number, read, verdict
 
 # obelo.array spaces its units 1.8 um across columns and 2.25 um across rows, and its ring strips the same.
-# Units closer than this form one array, and MIM within this reach of an array's edge faces it.
+# Units closer than this form one array, dummy units this close to an array join it, and MIM within this reach
+# of an array's edge faces it.
 REACH = 5.0
 
 SIDES = ("left", "right", "bottom", "top")
@@ -90,15 +91,28 @@ def closed(plates, region):
     return region.sized(half, half, SQUARE).merged().sized(-half, -half, SQUARE).merged()
 
 
-def arrays(plates, units, others):
-    """The outline of each array and the units in it. Units closer than REACH to one another form one array, and
-    the dummy units within the array's bounding box fill their places in it."""
+def arrays(plates, units, dummies, others):
+    """The outline of each array, the units in it and the dummy units that joined it. Units closer than REACH to
+    one another form one array, and other MIM inside the units' bounding box fills its place in it. A dummy of a
+    unit's size, its bounding box as wide and as high as some unit's, joins an array within REACH of it, and so
+    does the next one within REACH of that dummy. One-net MIM of any other size never joins, so ring strips and
+    middle strips keep facing the array."""
+    sizes = {(piece.bbox().width(), piece.bbox().height()) for piece in units.each()}
+    spares = db.Region()
+    for piece in dummies.each():
+        if (piece.bbox().width(), piece.bbox().height()) in sizes:
+            spares.insert(piece)
+
     found = []
-    for block in closed(plates, units).each():
+    for block in closed(plates, units + spares).each():
         members = units.interacting(db.Region(block))
-        inner = others.inside(db.Region(block.bbox()))
-        for outline in closed(plates, members + inner).each():
-            found.append((outline, members.count()))
+        # Dummy units with no unit in reach are no array, and face the arrays beside them like any other MIM.
+        if members.is_empty():
+            continue
+        joined = spares.interacting(db.Region(block))
+        inner = others.inside(db.Region(members.bbox()))
+        for outline in closed(plates, members + joined + inner).each():
+            found.append((outline, members.count(), joined.count()))
     return found
 
 
@@ -123,7 +137,7 @@ def unfaced(plates, outline, others):
 
 def judge(plates):
     """The findings on one layout, the number of arrays and the number of lone units."""
-    findings, units = [], db.Region()
+    findings, units, dummies = [], db.Region(), db.Region()
     for piece in plates.mim.each():
         box = piece.bbox()
         kind = plates.kind(piece)
@@ -134,12 +148,14 @@ def judge(plates):
             findings.append(f"{where} has no Vmim cut under TopMetal1, so its top plate floats")
         elif kind == "unit":
             units.insert(piece)
+        else:
+            dummies.insert(piece)
 
     judged, lone = 0, 0
     others = plates.mim - units
-    for outline, count in arrays(plates, units, others):
+    for outline, count, joined in arrays(plates, units, dummies, others):
         spans, faced = unfaced(plates, outline, others - db.Region(outline))
-        if count == 1 and not faced:
+        if count == 1 and not joined and not faced:
             lone += 1
             continue
         judged += 1

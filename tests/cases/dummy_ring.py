@@ -4,7 +4,10 @@ The survivor is the case that a random layout draw found at review: moscap_test 
 its dummy ring removed, which DRC, LVS and every other check of the project passed.
 """
 
+import os
+import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -16,7 +19,13 @@ from obelo.shapes import Drawing
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 SURVIVOR_NETLIST = REPOSITORY / "tests/fixtures/moscap/moscap_test.spice"
+PUMP_FIXTURES = REPOSITORY / "tests/fixtures/pump"
 SMALL = ArraySpec(w=10, l=10, counts={"A": 2, "B": 2}, nets={"A": ("TA", "BA"), "B": ("TB", "BB")})
+# The library fills the cells nearest the centre first, so these grids hold whole columns of dummy units outside
+# the units' bounding box. PARTLY's second columns from each side hold one unit and one dummy each.
+FLANKED = replace(SMALL, rows=2, columns=4)
+TWICE_FLANKED = replace(SMALL, rows=2, columns=6)
+PARTLY = replace(SMALL, counts={"A": 4, "B": 2}, rows=2, columns=6)
 STEP = 5
 
 
@@ -104,6 +113,26 @@ def move_left_strip(kit, cell, distance):
     draw.box("TopMetal1", reach)
 
 
+def narrow_right_column(kit, cell, width=1000):
+    """Flatten the cell and take width off the right side of each MIM in the column next to the right strip, so
+    that its pieces no longer have a unit's size."""
+    ring = list(strips(kit, cell).values())
+    cell.flatten(True)
+    column = [polygon.bbox() for polygon in region(kit, cell, "MIM").each() if polygon.bbox() not in ring]
+    right = max(box.right for box in column)
+    for box in column:
+        if box.right == right:
+            clear(kit, cell, db.Box(right - width, box.bottom, right, box.top))
+
+
+def clear_units(kit, cell):
+    """Flatten the cell and remove the MIM and Vmim between its outermost columns."""
+    cell.flatten(True)
+    pieces = [polygon.bbox() for polygon in region(kit, cell, "MIM").each()]
+    clear(kit, cell, db.Box(min(box.right for box in pieces), min(box.bottom for box in pieces),
+                            max(box.left for box in pieces), max(box.top for box in pieces)))
+
+
 def ringless(kit, spec=SMALL):
     """An array as the library draws it, with all four strips of its ring removed."""
     layout, cell = array(kit, spec)
@@ -117,6 +146,11 @@ def lone(kit):
     return ringless(kit, ArraySpec(w=10, l=10, counts={"A": 1}, nets={"A": ("TA", "BA")}))
 
 
+def lone_between_dummies(kit):
+    """One MIM capacitor between two dummy units, without a ring."""
+    return ringless(kit, ArraySpec(w=10, l=10, counts={"A": 1}, nets={"A": ("TA", "BA")}, rows=1, columns=3))
+
+
 def survivor(gds):
     """moscap_test built from its fixture netlist, with the left strip of its dummy ring removed."""
     sys.path.insert(0, str(REPOSITORY))
@@ -128,4 +162,14 @@ def survivor(gds):
     layout.read(str(gds))
     remove_strip(kit, layout.cell("moscap_test_mim"), "left")
     layout.write(str(gds))
+    return gds
+
+
+def pump(cell, gds):
+    """A pump built from its fixture netlist by its layout script, as tests/test_pump.py builds it."""
+    result = subprocess.run([sys.executable, str(REPOSITORY / "layout" / f"{cell}.py"),
+                             str(PUMP_FIXTURES / f"{cell}.spice"), str(gds)],
+                            env=os.environ | {"PYTHONPATH": str(REPOSITORY)}, capture_output=True, text=True)
+    if result.returncode:
+        raise RuntimeError(f"layout/{cell}.py failed: {result.stderr}")
     return gds

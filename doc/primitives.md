@@ -466,25 +466,34 @@ signoff runs, also passed the first drawing of the MOS capacitor, which Magic's 
 array's dummy ring is a MIM device with both plates on one net, which LVS drops as a shorted dummy,
 so neither DRC nor LVS sees a missing piece of it. The check follows each MIM shape's plates
 through Vmim and the metals. A unit has its plates on two nets and a dummy has both on one. Units
-closer than 5 um to one another form one array, and the dummy units inside the array's bounding
-box fill their places in it. Along every edge of the array's outline some MIM must face the edge
-within 5 um over its whole length, so that a gap of one grid step is flagged with its place. Every
-MIM shape also needs Metal5 under it and a Vmim cut under TopMetal1, without which its top plate
-floats. A cell without an array says so and passes, and so does a lone MIM capacitor with no MIM
-within 5 um. A missing or garbled GDS fails with exit 2.
+closer than 5 um to one another form one array, and the dummies inside the units' bounding box
+fill their places in it. A dummy unit, a dummy as wide and as high as some unit of the layout,
+joins an array within 5 um of it, and further dummy units join through it in the same way. A column
+of dummy units beside the units, as the pumps draw over their load switch, is thus part of the
+array and not its ring. Dummies of any other size, such as ring strips and middle strips, never
+join, and dummy units with no unit within 5 um form no array. Along every edge of the array's
+outline some other MIM must face the edge within 5 um over its whole length, so that a gap of one
+grid step is flagged with its place. Every MIM shape also needs Metal5 under it and a Vmim cut
+under TopMetal1, without which its top plate floats. A cell without an array says so and passes,
+and so does a lone MIM capacitor with no MIM within 5 um. A missing or garbled GDS fails with exit 2.
 
 `obelo.array` spaces its units 1.8 um across columns and 2.25 um across rows and draws the ring
 strips at the same gaps. Each upright strip spans the units' height exactly, and the lying strips
 run past the corners, so the ring of every array as built passes. The reach of 5 um is an unusual
 value of our own, chosen to lie above both gaps. Arrays drawn closer than that to each other would
-be judged as one.
+be judged as one, and so would two arrays that a chain of dummy units links.
 
 tests/test_dummy_ring.py draws a small array with the library and cuts it. Each of the four strips
 removed, a gap of one 5 nm step across a strip, a strip one step short of the corner, a strip
 without cuts, a strip 5 um from the units (passes) and one step further (flagged), MIM without
-Metal5, a lone capacitor, a cell without MIM and a missing or garbled GDS are cases. The
-review's survivor, `moscap_test` built from its fixture netlist with one strip of its ring removed,
-is flagged. A gap in a lying strip where it runs past the outermost units faces no unit and is not
-flagged, which the tests keep as a listed miss, marked to fail. The planted fault
-dummy_strip_missing removes the right-hand strip of every array in the layout only, and
-signoff/pump.toml holds the check's message on `moscap_test` to it.
+Metal5, a lone capacitor, a cell without MIM and a missing or garbled GDS are cases. Arrays drawn
+with one or two columns of dummy units on each side pass with their ring. Without the right strip
+they are flagged along the outer edge of the right dummy column. With that column narrowed by
+1 um its dummies no longer join, and the units' right edge is flagged along the row gap. A
+capacitor between two dummy units without a ring is flagged as an array, and the dummy units
+alone are no array. The review's survivor, `moscap_test` built from its fixture netlist with one
+strip of its ring removed, is flagged, and `pump_fbb` and `pump_twin` built from theirs pass. A gap
+in a lying strip where it runs past the outermost units faces no unit and is not flagged, which
+the tests keep as a listed miss, marked to fail. The planted fault dummy_strip_missing removes the
+right-hand strip of every array in the layout only, and signoff/pump.toml holds the check's
+message on `moscap_test` to it.
