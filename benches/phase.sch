@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {pump_fbb into 20 pF on VOUT and the 1 uA NMOS mirror on VLOAD, started next to its periodic steady state at typical.} 80 -290 0 0 0.3 0.3 {}
-T {The initial voltages are those of the extracted pump_fbb with its load switch at the end of an 80-cycle run} 80 -260 0 0 0.3 0.3 {}
-T {of this deck at typical, 400 steps a cycle, started from the initial voltages of the pump without the switch.} 80 -230 0 0 0.3 0.3 {}
+T {pump_fbb into 20 pF on VOUT and the 1 uA NMOS mirror on VLOAD, started in its periodic steady state at typical.} 80 -290 0 0 0.3 0.3 {}
+T {The initial voltages are those of the extracted pump_fbb of the second floorplan at the end of a 60-cycle run of this deck,} 80 -260 0 0 0.3 0.3 {}
+T {600 steps a cycle, read by characterise/phase_state/initial.py. obelo.measure refuses a run whose charge drifts over 0.5 %.} 80 -230 0 0 0.3 0.3 {}
 T {obelo.measure prints the charge through Vpump and Vsense in the CK-high and CKB-high halves of the last 6 cycles.} 80 -200 0 0 0.3 0.3 {}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 80 30 0 0 {name=l2 sig_type=std_logic lab=0}
@@ -70,9 +70,9 @@ spiceprefix=X
 C {lab_pin.sym} 1460 70 0 0 {name=l37 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1460 130 0 0 {name=l38 sig_type=std_logic lab=gate}
 C {isource.sym} 1460 100 0 0 {name=Iref value=0.92u}
-C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=0 edge=1n cycles=8 steps=600
+C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=0 edge=1n cycles=12 steps=600
 .tran \{period/steps\} \{cycles*period\}
-.ic v(vout)=1.3455 v(v1)=0.6951 v(v2)=1.0212 v(v4)=1.6762 v(u1)=0.4004 v(d1)=0.6951 v(u2)=0.6960 v(d2)=1.0212 v(u3)=1.0216 v(d3)=1.3458 v(u4)=1.3388 v(d4)=1.6830
+.ic v(vout)=1.3647 v(v1)=0.6934 v(v2)=1.0292 v(v4)=1.6865 v(u1)=0.4004 v(d1)=0.6936 v(u2)=0.6944 v(d2)=1.0292 v(u3)=1.0295 v(d3)=1.3648 v(u4)=1.3545 v(d4)=1.6949
 .control
 save v(ck) v(ckb) v(vout) v(vload) i(vpump) i(vsense)
 set filetype=binary

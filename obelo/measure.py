@@ -24,6 +24,9 @@ RELEASE_FLOOR = 0.1
 # outside the transient of the change.
 SETTLE = 0.05
 LOW = 0.8
+# The phase bench refuses a run whose charge per cycle drifts by more than this across its window, in percent, since
+# a bench started away from its settled state reads a false mismatch.
+DRIFT_LIMIT = 0.5
 
 
 class MeasureError(Exception):
@@ -225,6 +228,29 @@ def phase_charges(wave, sources, start, stop, clocks=("ck", "ckb")):
     return charges
 
 
+def cycle_charges(wave, sources, start, stop, clock="ck"):
+    """The charge that the summed currents through the sources carry in each whole clock cycle inside the window, from
+    one rising crossing of the clock to the next, so that each cycle holds one CK-high and one CKB-high half."""
+    current = sum(wave[f"i({source})"] for source in sources)
+    level = (wave[clock].max() + wave[clock].min()) / 2
+    rises = [float(rise) for rise in crossings(wave.time, wave[clock], level, rising=True) if start <= rise <= stop]
+    return [integral(wave.time, current, first, second) for first, second in zip(rises, rises[1:])]
+
+
+def drift_pct(charges):
+    # The drift is the least-squares slope of the charge per cycle times the number of cycles, over the mean charge
+    # per cycle, which is how far the fitted line moves across the window in percent of the mean.
+    count = len(charges)
+    if count < 2:
+        raise MeasureError(f"the window holds {count} whole clock cycle{'' if count == 1 else 's'}, too few to judge "
+                           "the drift of the charge per cycle")
+    mean = float(np.mean(charges))
+    if mean <= 0:
+        raise MeasureError(f"the charge per cycle has a mean of {mean:.4g} C, so no drift can be given")
+    slope = float(np.polyfit(np.arange(count), charges, 1)[0])
+    return 100 * slope * count / mean
+
+
 def mismatch_pct(first, second):
     mean = (first + second) / 2
     if mean <= 0:
@@ -412,7 +438,15 @@ def measure(bench, wave, options):
     elif bench == "startup":
         figures.append(("time_us", 1e6 * first_rise(wave.time, wave["vout"], options.level)))
     elif bench == "phase":
-        first, second = phase_charges(wave, ("vpump", "vsense"), start, stop)
+        sources = ("vpump", "vsense")
+        first, second = phase_charges(wave, sources, start, stop)
+        charges = cycle_charges(wave, sources, start, stop)
+        drift = drift_pct(charges)
+        print(f"* charge per cycle drifts {drift:+.3f} % across the {len(charges)} whole cycles of the window")
+        if abs(drift) > DRIFT_LIMIT:
+            raise MeasureError(f"the charge per cycle drifts {drift:+.3f} % across the {len(charges)} whole cycles of "
+                               f"the window, more than the {DRIFT_LIMIT} % limit, so the run did not start from this "
+                               "pump's settled state")
         figures += [("mismatch_pct", mismatch_pct(first, second)), ("charge_ck_fc", first * 1e15),
                     ("charge_ckb_fc", second * 1e15)]
     return figures

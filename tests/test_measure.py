@@ -410,3 +410,76 @@ def test_mismatch_without_a_positive_mean_raises(first, second):
 
 def test_mismatch_with_the_least_positive_mean():
     assert measure.mismatch_pct(1e-18, 0.0) == pytest.approx(200.0)
+
+
+# Drift of the charge per cycle
+
+def drifting(drift, cycles=8):
+    """A pump of the phase bench's 8 cycles whose charge per cycle follows a line through 105 fC at cycle 4, the
+    middle of the 5 whole cycles in the window of the last 6, and moves by drift percent of it across those 5. Each
+    cycle's CK half carries 53.5 of every 105 parts, as in a settled pump with a 3 % mismatch."""
+    totals = [105e-15 * (1 + drift / 100 * (cycle - 4) / 5) for cycle in range(cycles)]
+    return pump([total * 53.5 / 105 for total in totals], [total * 51.5 / 105 for total in totals])
+
+
+def run_phase(tmp_path, capsys, wave, cycles=6):
+    path = tmp_path / "bench.raw"
+    path.write_bytes(raw_bytes({"time": wave.time, **wave.vectors, "i(vsense)": np.zeros_like(wave.time)}))
+    status = measure.main(["phase", "--raw", str(path), "--cycles", str(cycles)])
+    out = capsys.readouterr()
+    return status, {name: float(value) for name, value in FIGURE.findall(out.out)}, out
+
+
+def test_cycle_charges_run_from_one_ck_rise_to_the_next():
+    # The window of the last 6 cycles starts half an edge before the rise of cycle 2, and the rise of cycle 7 ends
+    # its whole cycle after the run
+    wave = pump([3e-12, 4e-12, 5e-12, 6e-12, 7e-12, 8e-12, 9e-12, 10e-12], [2e-12] * 8)
+    charges = measure.cycle_charges(wave, ("vpump",), *measure.last_cycles(wave, 6))
+    assert charges == pytest.approx([7e-12, 8e-12, 9e-12, 10e-12, 11e-12])
+
+
+def test_drift_is_the_fitted_change_across_the_cycles_over_the_mean():
+    # A slope of 1 over 3 cycles about a mean of 2, where the first and last differ by 2
+    assert measure.drift_pct([1.0, 2.0, 3.0]) == pytest.approx(150.0)
+    assert measure.drift_pct([3.0, 2.0, 1.0]) == pytest.approx(-150.0)
+    assert measure.drift_pct([2.0, 2.0]) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("charges, message", [([], "holds 0 whole clock cycles"), ([1e-12], "holds 1 whole clock cycle,"),
+                                              ([1e-12, -2e-12], "no drift can be given")],
+                         ids=["none", "one", "negative"])
+def test_drift_without_two_cycles_or_a_positive_mean_raises(charges, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.drift_pct(charges)
+
+
+def test_a_settled_phase_run_passes_and_prints_its_drift(tmp_path, capsys):
+    status, figures, out = run_phase(tmp_path, capsys, drifting(0.0))
+    assert status == 0, out.err
+    assert figures == {"mismatch_pct": pytest.approx(100 * 2 / 52.5), "charge_ck_fc": pytest.approx(53.5),
+                       "charge_ckb_fc": pytest.approx(51.5)}
+    assert re.search(r"^\* charge per cycle drifts [+-]0\.000 % across the 5 whole cycles", out.out, re.MULTILINE)
+
+
+@pytest.mark.parametrize("drift", [0.49, -0.49], ids=["rising", "falling"])
+def test_a_phase_run_just_under_the_drift_limit_passes(tmp_path, capsys, drift):
+    status, figures, out = run_phase(tmp_path, capsys, drifting(drift))
+    assert status == 0, out.err
+    assert set(figures) == {"mismatch_pct", "charge_ck_fc", "charge_ckb_fc"}
+    assert f"drifts {drift:+.3f} %" in out.out
+
+
+@pytest.mark.parametrize("drift", [0.51, -0.51], ids=["rising", "falling"])
+def test_a_phase_run_just_past_the_drift_limit_fails(tmp_path, capsys, drift):
+    status, figures, out = run_phase(tmp_path, capsys, drifting(drift))
+    assert (status, figures) == (1, {})
+    assert out.err.count("\n") == 1
+    assert f"drifts {drift:+.3f} %" in out.err
+    assert f"more than the {measure.DRIFT_LIMIT} % limit" in out.err
+
+
+def test_a_phase_window_of_one_whole_cycle_fails(tmp_path, capsys):
+    # The last 2 cycles hold one rise-to-rise cycle, as the rise of the last cycle ends it after the run
+    status, figures, out = run_phase(tmp_path, capsys, drifting(0.0), cycles=2)
+    assert (status, figures) == (1, {})
+    assert "the window holds 1 whole clock cycle, too few to judge" in out.err
