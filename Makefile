@@ -50,6 +50,9 @@ checks: $(LAYOUTS) $(NETLISTS)
 	for cell in $(PAIR_CELLS); do \
 		$(PYTHON) -m obelo.checks.drains build/netlist/$$cell.spice build/extracted/$$cell.spice --cell $$cell || exit 1; \
 	done
+	for cell in $(PUMP_CELLS); do \
+		$(PYTHON) characterise/floorplan/node_capacitance.py build/extracted/$$cell.spice --cell $$cell --max-difference 2 || exit 1; \
+	done
 
 signoff: netlists gds benches checks
 	signoff run signoff/pump.toml

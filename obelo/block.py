@@ -20,7 +20,7 @@ RISER_PITCH = 1000
 # A channel keeps this much room between a well's outer ring and its nearest track.
 CHANNEL_MARGIN = 1000
 # Start another row of a kind once a row would grow wider than this.
-ROW_WIDTH = 140000
+ROW_WIDTH = 120000
 ROW_GAP = 2000
 UP = ("gate",)
 DOWN = ("source", "drain", "end", "body", "guard")

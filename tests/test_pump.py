@@ -6,12 +6,16 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from obelo import load_kit
+from obelo import load_kit, pump
+from obelo.moscap import mos_capacitor
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 FIXTURES = Path(__file__).parent / "fixtures" / "pump"
 CELLS = ("pump_fbb", "pump_twin")
 LABELS = {"VIN", "CK", "CKB", "VOUT", "GND", "V1", "V2", "U1", "D1", "U2", "D2", "U3", "D3"}
+STEADY = {"pump_fbb": ("VIN", "V1", "V2", "VOUT", "V4"), "pump_twin": ("VIN", "V1", "V2", "VOUT")}
+# the unit pitch across columns, in um
+PITCH = 27.6
 
 
 @pytest.fixture(scope="module")
@@ -87,18 +91,100 @@ def trunk(kit, layout, net):
 def test_steady_trunks_lie_under_the_grounded_shield(kit, layouts, cell):
     layout = layouts[cell]
     top = layout.top_cell()
-    shield = db.Region(top.shapes(layout.layer(*kit.layer("Metal4"))))
     ground = trunk(kit, layout, "GND")
+    metal4 = db.Region(top.shapes(layout.layer(*kit.layer("Metal4")))).merged()
     vias = db.Region(top.shapes(layout.layer(*kit.layer("Via3"))))
 
-    # every shield piece stands on the ground trunk
-    pieces = [piece for piece in shield.merged().each() if piece.bbox().bottom <= ground.top]
-    assert pieces
-    for piece in pieces:
-        assert not (vias & db.Region(piece) & db.Region(ground)).is_empty(), piece
+    # the shield is the widest Metal4 on the ground trunk and stands on it
+    pieces = list(metal4.interacting(db.Region(ground)).each())
+    shield = db.Region(max(pieces, key=lambda piece: piece.area()))
+    assert not (vias & shield & db.Region(ground)).is_empty()
 
-    # the gaps are only the spacing around the array's Metal4 tracks
-    for net in ("VIN", "V1", "V2", "VOUT", "V4") if cell == "pump_fbb" else ("VIN", "V1", "V2", "VOUT"):
+    for net in STEADY[cell]:
         box = trunk(kit, layout, net)
-        covered = (db.Region(box) & region(kit, layout, "Metal4")).area()
-        assert covered >= 0.85 * box.area(), net
+        covered = (db.Region(box) & shield).area()
+        assert covered >= 0.9 * box.area(), net
+
+
+def nets(kit, layout):
+    """Each labelled net's shapes from Metal1 to TopMetal2, by layer name."""
+    top = layout.top_cell()
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    stack = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+             "TopMetal1", "TopVia2", "TopMetal2"]
+    layers = {name: extractor.make_layer(layout.layer(*kit.layer(name)), name) for name in stack}
+    for name in stack:
+        extractor.connect(layers[name])
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        text = extractor.make_text_layer(layout.layer(*kit.layer(f"{name}.text")), f"{name}.text")
+        extractor.connect(layers[name], text)
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    found = {}
+    for net in circuit.each_net():
+        if net.name:
+            found[net.name] = {name: extractor.shapes_of_net(net, layers[name], True) for name in stack}
+    return found
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_each_pumped_node_stays_under_its_stage(kit, layouts, cell):
+    found = nets(kit, layouts[cell])
+    pitch = PITCH * 1000
+    for stage in (1, 2, 3):
+        # The wells of a stage may reach a few um past its columns.
+        left = (stage - 1) * 2 * pitch - 900 - 5000
+        right = stage * 2 * pitch - 900 + 5000
+        for half in "UD":
+            shapes = db.Region()
+            for layer, region in found[f"{half}{stage}"].items():
+                if layer.startswith("Metal") or layer.startswith("TopMetal"):
+                    shapes += region
+            box = shapes.bbox()
+            assert left <= box.left and box.right <= right, (half, stage, box)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_u_and_d_of_a_stage_carry_the_same_plates_and_drops(kit, layouts, cell):
+    found = nets(kit, layouts[cell])
+    for stage in (1, 2, 3):
+        for layer in ("Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+            up = found[f"U{stage}"][layer].area()
+            down = found[f"D{stage}"][layer].area()
+            assert abs(up - down) <= 0.02 * max(up, down), (stage, layer, up, down)
+
+
+@pytest.fixture(scope="module")
+def floorplans(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rooms")
+    return {cell: pump.build(cell, str(FIXTURES / f"{cell}.spice"), str(folder / f"{cell}.gds"),
+                             steady=["V4", "VOUT", "V2", "V1", "VIN", "GND"], spare_columns=2)
+            for cell in CELLS}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_rooms_hold_the_mos_capacitor_under_each_node(kit, layouts, floorplans, cell):
+    layout = layouts[cell]
+    rooms = floorplans[cell].rooms
+    assert sorted(rooms) == ["D1", "D2", "D3", "U1", "U2", "U3"]
+
+    # the room is the capacitor primitive's footprint for 1,600 um2 of gate
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    footprint = mos_capacitor(kit, scratch, pump.ROOM_GATE, "GND").cell.bbox()
+    assert pump.ROOM_GATE.area == 1600
+
+    # nothing of the front end or the first two metals lies in a room
+    taken = db.Region()
+    for name in ("Activ", "GatPoly", "NWell", "nBuLay", "pSD", "Cont", "Metal1", "Metal2"):
+        taken += region(kit, layout, name)
+    for node, room in rooms.items():
+        assert (room.width(), room.height()) == (footprint.width(), footprint.height())
+        assert (taken & db.Region(room)).is_empty(), node
+
+    # under the node's own units: most of the room lies under the node's top plates
+    found = nets(kit, layout)
+    for node, room in rooms.items():
+        assert (found[node]["TopMetal1"] & db.Region(room)).area() >= 0.8 * room.area(), node
