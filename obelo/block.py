@@ -215,6 +215,7 @@ def block(kit, layout, subcircuit, guard, name=None):
 
     right = max(row.cell.bbox().transformed(offsets[index]).right for index, row in enumerate(rows))
     riser_x = {net: right + ROW_GAP + (index + 1) * RISER_PITCH for index, net in enumerate(risers)}
+    _slide(drops, channels)
     _check(name, drops, channels)
 
     # bridges from end taps to their rings
@@ -288,6 +289,24 @@ def _clear(kit, drops, terminals):
                 continue
             if box.left - space < drop.x + DROP_WIDTH // 2 and drop.x - DROP_WIDTH // 2 < box.right + space:
                 drop.x = snap(box.left - space - DROP_WIDTH // 2)
+
+
+def _slide(drops, channels):
+    """Move a ring's drop right along its ring, a drop pitch at a time, while it would overlap another net's drop.
+    A ring's corner can line up with a gate of the next row, whose drop meets it in the channel between them."""
+    spans = {id(drop): _span(drop, channels) for drop in drops}
+    for drop in (drop for drop in drops if drop.role == "" and drop.down):
+        while any(other.net != drop.net and abs(other.x - drop.x) < DROP_PITCH
+                  and spans[id(other)][0] < spans[id(drop)][1] and spans[id(drop)][0] < spans[id(other)][1]
+                  for other in drops if other is not drop):
+            if drop.x + DROP_PITCH + DROP_WIDTH // 2 > drop.box.right:
+                break
+            drop.x = snap(drop.x + DROP_PITCH)
+
+
+def _span(drop, channels):
+    level = channels[drop.channel].level(drop.net)
+    return (level, drop.box.top) if drop.down else (drop.box.bottom, level + TRACK_WIDTH)
 
 
 def _centre(box):

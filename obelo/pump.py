@@ -21,6 +21,8 @@ from .wells import isolated_well, n_well
 
 GUARD = "GND"
 PUMPED = re.compile(r"([UD])(\d*)$")
+# A grid cell left without a unit, where a stage capacitor has fewer than four. None marks a dummy unit.
+EMPTY = ""
 ROWS = 4
 TILE_COLUMNS = 2
 STAGE_UNITS = 4
@@ -101,8 +103,9 @@ def build(cell, netlist_path, gds_path, steady, spare_columns=0, rings=None):
     Drawing(kit, unit).box("TopMetal1", unit_top)
     enclosure = nm(kit.rule("Mim_c"))
     Drawing(kit, unit).box("Metal5", db.Box(-enclosure, -_via4_reach(kit), w + enclosure, 0))
-    for origin in origins.values():
-        top.insert(db.CellInstArray(unit.cell_index(), db.Trans(origin)))
+    for (row, column), origin in origins.items():
+        if grid[row][column] != EMPTY:
+            top.insert(db.CellInstArray(unit.cell_index(), db.Trans(origin)))
     plan = SimpleNamespace(ring=ring, gap_y=gap_y, ring_top=ring_top)
     corners = _ring(kit, draw, plan, inner, outer)
     strip = _middle_strip(kit, draw, inner, centre)
@@ -222,12 +225,16 @@ def _grid(cell, capacitors, spare_columns):
     if not units:
         raise KitError(f"{cell}: there is no {MODEL} to draw")
     stage_of = {top: int(PUMPED.match(top).group(2) or 1) for top in units}
-    stages = sorted({stage_of[top] for top in units if units[top] == STAGE_UNITS})
-    bias = sorted({stage_of[top] for top in units if units[top] == 1})
-    odd = sorted(top for top in units if units[top] not in (1, STAGE_UNITS))
+    # A stage with a capacitor of more than one unit is a pump stage, and one of one-unit capacitors the bias stage.
+    largest = {}
+    for top, count in units.items():
+        largest[stage_of[top]] = max(largest.get(stage_of[top], 0), count)
+    stages = sorted(stage for stage, count in largest.items() if count > 1)
+    bias = sorted(stage for stage, count in largest.items() if count == 1)
+    odd = sorted(top for top in units if units[top] > STAGE_UNITS)
     if odd or len(bias) > 1 or stages != list(range(1, len(stages) + 1)):
-        raise KitError(f"{cell}: the floorplan takes stages 1 to n of {STAGE_UNITS} units and one bias stage of one "
-                       f"unit, not {', '.join(f'{top} of {units[top]}' for top in sorted(units))}")
+        raise KitError(f"{cell}: the floorplan takes stages 1 to n of at most {STAGE_UNITS} units and one bias stage "
+                       f"of one unit, not {', '.join(f'{top} of {units[top]}' for top in sorted(units))}")
     if bias and not spare_columns:
         raise KitError(f"{cell}: the bias stage needs a spare column")
     bottoms = {}
@@ -236,15 +243,16 @@ def _grid(cell, capacitors, spare_columns):
         if bottoms.setdefault(half, bottom) != bottom:
             raise KitError(f"{cell}: the {half} capacitors have bottom plates on {bottoms[half]} and {bottom}")
 
+    # A stage capacitor of fewer units fills its cells nearest the band first and leaves the rest empty.
     columns = TILE_COLUMNS * len(stages) + spare_columns
     grid = [[None] * columns for _ in range(ROWS)]
     for top in units:
         half, stage = PUMPED.match(top).group(1), stage_of[top]
-        if units[top] == STAGE_UNITS:
-            rows = (2, 3) if half == "U" else (0, 1)
-            for row in rows:
-                for offset in range(TILE_COLUMNS):
-                    grid[row][TILE_COLUMNS * (stage - 1) + offset] = top
+        if stage in stages:
+            rows = (2, 3) if half == "U" else (1, 0)
+            cells = [(row, TILE_COLUMNS * (stage - 1) + offset) for row in rows for offset in range(TILE_COLUMNS)]
+            for index, (row, column) in enumerate(cells):
+                grid[row][column] = top if index < units[top] else EMPTY
         else:
             grid[2 if half == "U" else 1][TILE_COLUMNS * len(stages)] = top
     return grid, nets, stages, bias[0] if bias else None
@@ -281,7 +289,7 @@ def _bottom_plates(kit, draw, grid, nets, origins, inner, core, w, l, stage_colu
     halves = {"D": (0, 1), "U": (2, 3)}
     buses, terminals = {}, []
     for half, rows in halves.items():
-        present = [nets[cell][1] for row in rows for cell in grid[row] if cell is not None]
+        present = [nets[cell][1] for row in rows for cell in grid[row] if cell]
         if not present:
             continue
         if half == "D":
@@ -298,13 +306,13 @@ def _bottom_plates(kit, draw, grid, nets, origins, inner, core, w, l, stage_colu
 
     for column in range(len(grid[0])):
         for half, rows in halves.items():
-            used = [row for row in rows if grid[row][column] is not None]
+            used = [row for row in rows if grid[row][column]]
             if not used:
                 continue
             if column >= stage_columns:
                 for row in used:
                     neighbour = grid[row][column - 1]
-                    if neighbour is None or nets[neighbour][1] != nets[grid[row][column]][1]:
+                    if not neighbour or nets[neighbour][1] != nets[grid[row][column]][1]:
                         raise KitError(f"the unit of {grid[row][column]} in spare column {column} has no unit on its "
                                        "left with its bottom plate")
                     origin = origins[row, column]
@@ -359,7 +367,7 @@ def _top_plates(kit, draw, grid, origins, unit_top, l):
     track = nm(kit.rule("TM2_a"))
     tracks = {}
     for row, cells in enumerate(grid):
-        for net in dict.fromkeys(cell for cell in cells if cell is not None):
+        for net in dict.fromkeys(cell for cell in cells if cell):
             columns = [column for column, cell in enumerate(cells) if cell == net]
             y = origins[row, 0].y + l // 2 - track // 2
             box = db.Box(origins[row, columns[0]].x + unit_top.left, y, origins[row, columns[-1]].x + unit_top.right,

@@ -99,12 +99,13 @@ def test_block_passes_the_guard_ring_check(kit, tmp_path):
     assert check_file(kit, path) == ("tiny", [])
 
 
-@pytest.mark.parametrize("name", [
-    "tiny",
-    pytest.param("narrow"),
-])
-def test_no_metal2_of_different_nets_lies_closer_than_the_kit_space(kit, name):
-    layout, drawn = draw(kit, name)
+@pytest.mark.parametrize("name, case", [
+    ("tiny", "tiny.spice"),
+    ("narrow", "tiny.spice"),
+    ("load_switch", "switch_closed.spice"),
+], ids=["tiny", "narrow", "ring_drop_over_a_gate"])
+def test_no_metal2_of_different_nets_lies_closer_than_the_kit_space(kit, name, case):
+    layout, drawn = draw(kit, name, case)
 
     # nets through the metals and vias up to Metal3
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, drawn.cell, []))
@@ -117,7 +118,7 @@ def test_no_metal2_of_different_nets_lies_closer_than_the_kit_space(kit, name):
     circuit = extractor.netlist().circuit_by_name(drawn.cell.name)
     metal2 = [extractor.shapes_of_net(net, layers["Metal2"], True).merged() for net in circuit.each_net()]
     metal2 = [region for region in metal2 if not region.is_empty()]
-    assert len(metal2) >= len(subcircuit(name).ports)
+    assert len(metal2) >= len(subcircuit(name, case).ports)
 
     space = round(kit.rule("Mn_b") * 1000)
     close = [pair for index, first in enumerate(metal2) for second in metal2[index + 1:]

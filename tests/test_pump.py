@@ -188,3 +188,24 @@ def test_rooms_hold_the_mos_capacitor_under_each_node(kit, layouts, floorplans, 
     found = nets(kit, layout)
     for node, room in rooms.items():
         assert (found[node]["TopMetal1"] & db.Region(room)).area() >= 0.8 * room.area(), node
+
+
+def test_a_stage_capacitor_of_fewer_units_leaves_its_outer_cells_empty(kit, tmp_path):
+    # the planted fault cap_halved draws the stage-1 capacitor on U1 with two units
+    text = (FIXTURES / "pump_fbb.spice").read_text()
+    halved = text.replace("XC1U U1 CK cap_cmim w=25.8e-6 l=25.8e-6 m=4", "XC1U U1 CK cap_cmim w=25.8e-6 l=25.8e-6 m=2")
+    assert halved != text
+    netlist = tmp_path / "pump_fbb.spice"
+    netlist.write_text(halved)
+    plan = pump.build("pump_fbb", str(netlist), str(tmp_path / "pump_fbb.gds"),
+                      steady=["V4", "VOUT", "V2", "V1", "VIN", "GND"], spare_columns=2)
+
+    layout = db.Layout()
+    layout.read(str(tmp_path / "pump_fbb.gds"))
+    units = [instance.bbox() for instance in layout.top_cell().each_inst() if instance.cell.name == "pump_fbb_unit"]
+    assert len(units) == 4 * 8 - 2
+
+    # the two cells left are those of U1 farthest from the band
+    found = nets(kit, layout)
+    plates = found["U1"]["TopMetal1"]
+    assert plates.bbox().top < plan.centre + 40000

@@ -29,7 +29,7 @@ which holds every row, cell and fault not met or not built yet.
 
 On a fresh machine, from the project's root:
 
-    make          # installs the Python packages, builds every netlist, layout and bench deck from source, runs the guard-ring, dummy-ring, body-map and drain checks and signoff run signoff/pump.toml
+    make          # installs the Python packages, builds every netlist, layout and bench deck from source, runs the guard-ring, dummy-ring, body-map and drain checks, holds U and D of each pump stage to the same load, and runs signoff run signoff/pump.toml
     make test     # runs the tests
 
 `make` writes netlists to build/netlist, layouts to build/gds, bench decks to build/bench and the
@@ -41,7 +41,7 @@ in the benches (doc/benches.md).
 
 | folder | holds |
 |---|---|
-| obelo/ | the library: kit access, device and chain, cross-coupled pair, wells, capacitor array, MOS capacitor, block router, netlist reader, checks, the benches' junctions and measurements |
+| obelo/ | the library: kit access, device and chain, cross-coupled pair, wells, capacitor array, MOS capacitor, block router, the pumps' floorplan, netlist reader, checks, the benches' junctions and measurements |
 | design/ | xschem schematics of the cells |
 | layout/ | one layout script per cell, which reads the cell's netlist |
 | benches/ | xschem benches of the specification's rows, and the well bipolar cards |

@@ -11,7 +11,7 @@ the corners that its rows name. The phase bench also runs its 40 mismatch sample
 | load | vout_1u, forward_load, efficiency | `pump_fbb` from rest with 20 pF on VOUT and the 1 uA load on VLOAD, until 151 cycles after release and at least 500 cycles | `vout`, `forward_v`, `efficiency_pct`, `iload_ua`, `release_v`, `release_margin_v`, `release_us` |
 | gain | fbb_gain, forward_gain | `pump_fbb` and `pump_twin`, each VOUT held at 0.9 V by its own source, 200 cycles | `ratio`, `forward_v`, `fbb_ua`, `twin_ua` |
 | startup | startup, forward_startup | `pump_fbb` from rest onto 20 pF, until 10 cycles after VOUT reaches 0.8 V | `time_us`, `forward_v` |
-| phase | mismatch, mismatch_nominal | `pump_fbb` into 20 pF and the 1 uA load from its periodic steady state, 8 cycles | `mismatch_pct`, `charge_ck_fc`, `charge_ckb_fc` |
+| phase | mismatch, mismatch_nominal | `pump_fbb` into 20 pF and the 1 uA load from its periodic steady state, 12 cycles, the last 6 measured | `mismatch_pct`, `charge_ck_fc`, `charge_ckb_fc` |
 | switch_ramp | switch_v_on, switch_current_low, switch_current_low_hot, switch_current_on, switch_drop | `load_switch` alone, VOUT ramped from 0 V to 1.6 V and back over 20,500 us, the 1 uA load on VLOAD | `v_on`, `v_off`, `hysteresis_v`, `i_low_na`, `i_rise_na`, `i_after_na`, `i_on_na`, `drop_mv` |
 | restart, restart_long | restart_40us, restart_100us | `pump_fbb` from its settled state at slow_cold, VIN and both clocks off for 40 us in one deck and for 100 us in the other, which make writes from the first, 750 and 1,350 cycles | `vload_40us`, `vload_100us` |
 
@@ -27,8 +27,8 @@ It sits on VLOAD, behind the load switch inside `pump_fbb`, and nothing else swi
 load bench starts the pump from rest with the load connected from the first step. The 20 pF
 output capacitor stays on VOUT. doc/load_switch.md describes the switch and its own benches.
 
-The ports V1, V2, V4 and every U and D of both pumps are labelled on Metal3 in the layout, so the
-benches reach those nodes on the extracted netlist. The load, gain, start-up and restart decks
+The ports V1, V2 and V4 are labelled on their Metal3 trunks and every U and D of both pumps on its
+first pair's drain track, so the benches reach those nodes on the extracted netlist. The load, gain, start-up and restart decks
 attach the well bipolars there, a subcircuit for each pump (`pump_fbb_wells`, `pump_twin_wells`) with the NPN
 gain at the high estimate of 20.
 
@@ -74,6 +74,7 @@ before the end of the run, the period taken from CK's rising edges.
 | `time_us` | first rising crossing of V(VOUT) through 0.8 V, interpolated between samples |
 | `forward_v` | largest V(p side) - V(n side) of any junction over the run, over the last 50 cycles in the gain bench, and from rest to the first crossing of 0.8 V in the start-up bench |
 | `mismatch_pct` | 100 times the difference of the mean charges that the pump delivers in a CK-high and a CKB-high half over their mean, each the charge through Vpump into the output capacitor and through Vsense into the load, halves from the rising to the falling crossing of each clock through its midpoint, over the last 6 cycles |
+| drift of the phase bench | the least-squares slope of the charge delivered in each whole cycle of the same window, from one CK rise to the next, times the number of cycles, over the mean charge per cycle. A run over 0.5 % either way is refused |
 | `vload_40us`, `vload_100us` | mean V(VLOAD) over the last 50 cycles before the next outage or the end of the run, named by the length of the outage before them. An outage is an interval with VIN under half its highest value |
 
 The gain bench starts both pumps near their held state (.ic), the stage outputs at values between
@@ -85,11 +86,12 @@ the largest forward bias of the whole run as a comment line.
 
 A missing, truncated or garbled raw file, a run shorter than the cycles to average, a clock with
 too few edges, a junction net without a vector, a ratio over a current that is not positive, a
-VOUT that never reaches 0.8 V and a load run whose window starts fewer than 100 cycles after the
-switch releases each stop the script with a message and a non-zero exit, and signoff then fails
+VOUT that never reaches 0.8 V, a load run whose window starts fewer than 100 cycles after the
+switch releases and a phase run whose charge per cycle drifts by more than 0.5 % or whose window
+holds fewer than two whole cycles each stop the script with a message and a non-zero exit, and signoff then fails
 the row. tests/test_measure.py, tests/test_switch_measure.py and tests/test_junctions.py hold these
-cases, among them a start-up run that stops just before 0.8 V and a load run cut off three cycles
-into its window after release.
+cases, among them a start-up run that stops just before 0.8 V, a load run cut off three cycles
+into its window after release, and phase runs that drift 0.49 % and 0.51 % each way.
 
 ## Hand checks
 
@@ -120,7 +122,7 @@ The kit devices of the forward-bias check are 400 in parallel, so that the junct
 | load | 151 after release and at least 500, at most 2,000 | 10 | the window of the last 50 cycles starts 100 cycles after the switch releases, and VLOAD still creeps up for about 40 us after start at typical and fast_hot |
 | gain | 200 | 20 | from the initial voltages above, the ratio settles within the first 50 cycles at typical and fast_hot, and reads 3 % low at slow_cold (Results) |
 | startup | 10 after VOUT reaches 0.8 V, at most 800 | 20 | the start-up ends at 0.8 V, and slow_cold reaches it at 62 us |
-| phase | 8 | 600 | started from the steady state, each half carries its final charge from the first cycle |
+| phase | 12, the last 6 measured | 600 | each mismatch sample settles at its own VOUT a few mV from the nominal state, with a time constant of about four cycles through the 20 pF (Phase balance) |
 | switch_ramp | 20,500 steps of 1 us | | 0.16 mV a step, slow beside the detector's settling |
 | restart | 750 | 10 | 5 us settled, 40 us off, 30 us on |
 | restart_long | 1,350 | 10 | 5 us settled, 100 us off, 30 us on |
@@ -182,81 +184,103 @@ On the nominal pump 300, 400, 600, 800 and 1200 steps gave 3.52 %, 3.75 %, 3.97 
 
 The half-phase charge is sensitive to the layout. At typical each half carries about 53 fC into
 the 1 uA load, which is only 13 mV of headroom on a 4 pF capacitor, so a millivolt of difference
-between the swings of U3 and D3 moves the charge by about 8 %. The first extracted `pump_fbb` gave
-8.3 % on the nominal pump, against 0.02 % for the schematic. Averaging each extracted capacitor
-with its mirror (U and D, CK and CKB exchanged) in a copy of the netlist found the cause. Averaging
-only the capacitors between the clocks and the steady nets brought the mismatch to 0.28 %, while
-averaging only those to ground left 7.05 %. The steady trunks (VIN, V1, V2, VOUT and V4) run
-under the bottom row, whose Metal5 plates are all CKB, and coupled 3.7 fF to 6.7 fF to CKB against
-0.5 fF to 2.3 fF to CK. Each CKB edge kicked V1, V2 and V4.
+between the swings of U3 and D3 moves the charge by about 8 %. In the first floorplan the steady
+trunks ran under the CKB row only, each CKB edge kicked V1, V2 and V4, and the nominal pump read
+8.3 % against 0.02 % for the schematic. A Metal4 shield on ground over the trunks brought that to
+about 3 % to 4 %. In the second floorplan the steady trunks lie under the wells below a Metal4
+plate on ground, U and D of each stage carry the same metal, and the nominal pump reads 0.68 %
+(doc/floorplan.md).
 
-`pump_fbb` and `pump_twin` now carry a Metal4 shield on ground over the steady trunks, between the
-array's Metal4 tracks, tied to the ground trunk (doc/floorplan.md). It brought the CKB coupling
-down to 2.4 fF to 3.1 fF against 0.4 fF to 1.1 fF to CK, and the nominal mismatch to about 4 %.
-The rest passes through the gaps that the Metal4 spacing rule M4.f keeps around each track.
+### Initial voltages and the settling test
 
-### Initial voltages
+The phase bench starts from initial voltages and measures 6 cycles, so it must start in a settled
+state of the pump that it runs. `obelo.measure phase` fits a line to the charge delivered in each
+whole cycle of its window and refuses a run whose line moves by more than 0.5 % of the mean charge
+across the window, and it prints that drift as a comment line in every run.
 
-With the load switch in `pump_fbb` the phase bench's initial voltages were read again. We ran the
-phase deck, edited to 80 cycles of 400 steps, at typical on the extracted cells that
-`signoff sim signoff/pump.toml load` wrote at commit 15087b5, from the initial voltages of the
-pump without the switch, and took the voltages at the end of the last CK-low half. VOUT settled
-at 1.3455 V with V4 at 1.676 V, and the deck now starts there.
+The initial voltages are those of the extracted `pump_fbb` of the second floorplan at the end of
+a run of the phase deck itself at typical, 60 cycles of 600 steps, which
+`python3 characterise/phase_state/initial.py --raw RUN/bench.raw` read at the last CK rise
+(characterise/phase_state). That run started from the end of a 200-cycle run of the same deck at
+200 steps a cycle. VOUT settled at 1.3675 V with V4 at 1.697 V, and the pump delivered 1.057 uA in
+both runs. The settled state then held in the bench: the nominal pump's drift is -0.025 %.
 
-The pump has two settled states at typical. The load bench, from rest, settles at a VOUT of
-1.303 V with the bias stage's V4 at 1.579 V, and stays there from 40 us to 120 us. The phase
-deck started from those voltages went to the upper state, 1.346 V with V4 at 1.676 V, within
-1 us, with 10 steps a cycle as with 400. The upper state holds 43 mV more at the same 1 uA. The
-phase bench measures its ratio of the two halves' charges in the upper state, which its own deck
-reaches, while the load bench and every run from rest sit in the lower one. We have not found
-what sets the bias stage in one state or the other.
+These runs used the cells of the CI run at commit ebef057, where the bench ran 12 cycles.
+
+| start | cycles | drift, nominal pump | drift, 40 samples | refused |
+|---|---|---|---|---|
+| the first floorplan's state (VOUT 1.3455 V, V4 1.676 V) | 8 | -27.3 % | | every run |
+| the second floorplan's settled state | 8 | -0.025 % | -0.716 % to +0.874 % | 8 of 41 |
+| the same | 12 (CI) | -0.025 % | -0.251 % to +0.291 % | none |
+
+From the nominal state each sample settles at its own VOUT a few mV away, with a time constant of
+about four cycles through the 20 pF, so the bench runs 12 cycles and measures the last 6. The extra
+4 cycles cost about 8 s on each of the 41 runs.
+
+The pump has two settled states at typical. In the CI run at ebef057 the load bench from rest
+settles at a mean VOUT of 1.312 V with the bias stage's V4 at 1.595 V. On an earlier copy of the
+same cells, `signoff sim signoff/pump.toml load` gave the same VOUT, and the phase deck started
+from that run's voltages went to the upper state and was refused with a drift of -50 %. With VOUT
+held at 1.312 V by a source instead of the 20 pF, V4 rose to 1.655 V within four cycles and the
+pump delivered 4.3 uA. So the
+labelled nodes do not hold the lower state, and the phase bench measures the upper one, as its
+own deck reaches it. We have not found what sets the bias stage in one state or the other.
 
 ## Results
 
-These figures come from `.ci/run` on a fresh clone of main at commit cdd8f72, run on two cores.
+These figures come from `.ci/run` on a fresh clone of main at commit {CI2}, run on two cores.
 `signoff run signoff/pump.toml` simulated every bench on the netlists that it had extracted from
-the layouts just built. vout_1u, mismatch and core_area hold. Every other row of the
+the layouts just built, the second floorplan (doc/floorplan.md). Each row stands next to its
+figure in the first floorplan, from the CI run at commit cdd8f72, whose benches were the same but
+for the phase bench's start. vout_1u, mismatch and core_area hold. Every other row of the
 specification misses at one corner at least, and signoff/pending lists each with its figure.
 
-| row | limit | typical | slow_cold | fast_hot | worst margin |
-|---|---|---|---|---|---|
-| vout_1u | at least 0.9 V | 1.306 V | 1.426 V | 1.088 V | +0.188 V at fast_hot |
-| fbb_gain | at least 1.2 | 1.734 | 6.95 | 1.020 | -0.180 at fast_hot |
-| startup | at most 50 us | 2.75 us | 61.9 us | 1.50 us | -11.9 us at slow_cold |
-| forward_load | at most 0.45 V | 0.761 V | 0.765 V | 0.723 V | -0.315 V at slow_cold |
-| forward_gain | at most 0.45 V | 0.678 V | 0.675 V | 0.688 V | -0.238 V at fast_hot |
-| forward_startup | at most 0.45 V | 0.652 V | 0.603 V | 0.620 V | -0.202 V at typical |
-| mismatch | at most 10 % in each of 40 samples | 0.79 % to 5.18 %, median 3.46 % | | | +4.82 % |
-| core_area | at most 30,000 um2 | 27,524 um2 | | | +2,476 um2 |
-| efficiency (stretch) | at least 50 % | 13.6 % | 58.3 % | 6.0 % | -44.0 % at fast_hot |
+| row | limit | corner | first floorplan | second floorplan |
+|---|---|---|---|---|
+| vout_1u | at least 0.9 V | typical, slow_cold, fast_hot | 1.306, 1.426, 1.088 V | 1.310, 1.440, 1.093 V |
+| fbb_gain | at least 1.2 | typical, slow_cold, fast_hot | 1.734, 6.95, 1.020 | 1.695, 6.59, 1.007 |
+| startup | at most 50 us | typical, slow_cold, fast_hot | 2.75, 61.9, 1.50 us | 2.70, 55.9, 1.45 us |
+| forward_load | at most 0.45 V | typical, slow_cold, fast_hot | 0.761, 0.765, 0.723 V | 0.764, 0.769, 0.730 V |
+| forward_gain | at most 0.45 V | typical, slow_cold, fast_hot | 0.678, 0.675, 0.688 V | 0.676, 0.674, 0.695 V |
+| forward_startup | at most 0.45 V | typical, slow_cold, fast_hot | 0.652, 0.603, 0.620 V | 0.651, 0.589, 0.620 V |
+| mismatch | at most 10 % in each of 40 samples | typical | 0.79 % to 5.18 %, median 3.46 % | 0.03 % to 3.94 %, median 1.04 % |
+| core_area | at most 30,000 um2 | | 27,524 um2 | 29,708 um2 |
+| efficiency (stretch) | at least 50 % | typical, slow_cold, fast_hot | 13.6, 58.3, 6.0 % | 13.5, 59.6, 6.0 % |
 
 The project's own rows are these. doc/load_switch.md gives the switch's figures in full.
 
-| row | limit | typical | slow_cold | fast_hot |
+| row | limit | corner | first floorplan | second floorplan |
 |---|---|---|---|---|
-| switch_v_on | at least 0.6 V | 0.941 V | 1.270 V | 0.746 V |
-| switch_current_low, switch_current_low_hot | at most 5 nA, 50 nA at fast_hot | 6.94 nA | 0.23 nA | 27.4 nA |
-| switch_current_on | at most 50 nA | 33.2 nA | 23.8 nA | 72.7 nA |
-| switch_drop | at most 10 mV | 3.38 mV | 1.71 mV | 3.50 mV |
-| mismatch_nominal | at most 10 % | 3.04 % | | |
-| restart_40us | at least 0.9 V | | 0.049 V | |
-| restart_100us | at least 0.9 V | | 0.057 V | |
+| switch_v_on | at least 0.6 V | typical, slow_cold, fast_hot | 0.941, 1.270, 0.746 V | 0.937, 1.267, 0.743 V |
+| switch_current_low | at most 5 nA | typical, slow_cold | 6.94, 0.23 nA | 6.92, 0.21 nA |
+| switch_current_low_hot | at most 50 nA | fast_hot | 27.4 nA | 27.1 nA |
+| switch_current_on | at most 50 nA | typical, slow_cold, fast_hot | 33.2, 23.8, 72.7 nA | 33.8, 24.2, 72.6 nA |
+| switch_drop | at most 10 mV | typical, slow_cold, fast_hot | 3.38, 1.71, 3.50 mV | 3.34, 1.70, 3.49 mV |
+| mismatch_nominal | at most 10 % | typical | 3.04 % | 0.68 % |
+| restart_40us | at least 0.9 V | slow_cold | 0.049 V | 0.049 V |
+| restart_100us | at least 0.9 V | slow_cold | 0.057 V | 0.053 V |
 
-With the load switch the pump starts from rest into its load at every corner. The switch
-releases at 13.8 us at typical, 94.5 us at slow_cold and 11.0 us at fast_hot, and the mean VLOAD
-then sits 1.7 mV to 4.8 mV under the mean VOUT. At slow_cold the pump, no longer loaded while VOUT is low, reaches 1.43 V
-and converts 58.3 % of its input power, the one corner where the stretch row holds. The pump
-reaches 0.8 V at slow_cold in 61.9 us without the load, 0.9 us later than before the switch, and
-against 42.5 us at schematic level. By the rule of design review finding 13 the wiring of 73 fF
-to 106 fF on each pumped node is worth 13 us to 19 us (doc/floorplan.md), while the well bipolars
-moved the schematic start-up by 0.1 us (characterise/well_bipolar). The gain ratio at fast_hot is
-12.73 uA over 12.48 uA. At slow_cold the twin holds only 0.17 uA at 0.9 V, and its V2 is still
-settling at the end of the run. A run of 1,000 cycles from rest with `signoff sim`, before the
-switch, gave 7.20 there, 3 % above the 6.98 of 200 cycles then, which changes no verdict.
+The start-up at slow_cold gains 6.1 us from the shorter pumped nodes and still misses by 5.9 us.
+doc/floorplan.md shows that the rest of the pumped nodes' load is the switch pairs' own wiring and
+the substrate term that Magic gives the MIM top plates, and that the start-up deck without that
+term reaches 0.8 V in 52.8 us. The switch releases at 12.1 us at typical, 86.0 us at slow_cold and
+8.7 us at fast_hot, against 13.8 us, 94.5 us and 11.0 us before, and the loaded pump reaches
+slightly higher VOUT at every corner.
 
-The largest forward bias lies on the stage-1 PMOS well on ground under U1 in the load bench, on
-the stage-3 NMOS well on V4 over U3 during the start-up, and on that well or the same stage-1 well
-in the gain bench. These are the two junctions of design review finding 10.
+The gain ratio falls at every corner, because the twin gains more from the lighter nodes than the
+FBB pump: at typical the FBB pump delivers 10.77 uA against 10.59 uA before and the twin
+6.35 uA against 6.11 uA, at slow_cold 1.316 uA and 0.200 uA against 1.204 uA and 0.173 uA, and at
+fast_hot 12.76 uA and 12.67 uA against 12.73 uA and 12.48 uA. The gain row needs more capacitance,
+which the MOS capacitors of the next step and the sizing study bring.
+
+The nominal mismatch falls from 3.04 % to 0.68 % and the median over the 40 samples from 3.46 % to
+1.04 %, since U and D of each stage now carry the same load within 0.5 fF. The mismatch samples
+start from the nominal pump's settled state and run 12 cycles (Phase balance).
+
+The largest forward bias lies on the stage-1 PMOS well on ground under U1 or D1 in the load bench
+and in the gain bench at fast_hot, and on the stage-3 NMOS well on V4 over U3 during the start-up
+and in the gain bench at typical and slow_cold. These are the two junctions of design
+review finding 10.
 
 ### Figures that moved with the run lengths
 

@@ -1,9 +1,12 @@
 # Floorplan
 
 The pump's capacitors take most of its area, so the floorplan starts from the capacitor array.
-All pump capacitors, the bias stage's included, share one common-centroid array of equal cmim
-units inside a dummy MIM ring (doc/primitives.md). The switches sit in their wells in one row
-under the array, and Metal3 trunks join them to each other and to the capacitors.
+Each stage has its own two columns of 1 pF units, U above and D below, and its switches sit in
+their wells between the two halves, right under the stage's own units. Each top plate drops to its
+switches where they lie, so no pumped node runs across the array. This is the second floorplan of
+the pumps. The first put all capacitors in one common-centroid array and joined them to a row of
+wells on Metal3 trunks up to 200 um long, which loaded every pumped node with 74 fF to 83 fF that
+costs swing (below).
 
 ![Floorplan of pump_fbb](pump_fbb_floorplan.png)
 
@@ -13,107 +16,150 @@ It shows MIM, TopMetal1, nBuLay, NWell, Activ, Metal2 and Metal3 only.
 
 ## The pumps
 
-Both pumps use the same 4 x 7 grid of 1 pF units, 25.8 um square. Each pump capacitor has four
-units (4.01 pF at the typical corner) and each bias capacitor one (1.00 pF). The CKB capacitors
-take the outer rows and the CK capacitors the inner rows, each band in mirrored pairs of cells, so
-that every pump capacitor has its centroid at the centre. The two bias capacitors have one unit
-each, so each takes one cell of a mirrored pair in its band and leaves the other cell a dummy. The
-twin has no bias stage, and its two bias cells are dummies too. Its other units are the same
-capacitors in the same cells.
+`obelo.pump.build` draws both pumps and `pump_stage` from their netlists. The grid has four rows
+of 25.8 um units. Rows 1 and 2 hold the D capacitors, whose Metal5 bottom plates carry CKB, and
+rows 3 and 4 the U capacitors on CK. Between rows 2 and 3 runs a band of 11.6 um: a dummy MIM strip
+2.4 um wide on the ring's plates, with a 4.6 um gap on each side that holds the drops.
 
 | part | where |
 |---|---|
-| pump capacitors | U(k) in rows 2 and 3, D(k) in rows 1 and 4, four units each |
-| bias capacitors | C4U at the right end of row 2, C4D at the right end of row 1 |
-| top plates | TopMetal2 tracks along each row, out to one TopMetal1 lane for each capacitor right of the ring, the CK lanes first |
-| bottom plates | Metal4 tracks under each column, down to one Metal3 bus for CK and one for CKB under the ring's bottom strip |
-| wells | one row under rows 1 and 2, from the left: stage-1 NMOS, stage-1 PMOS, stage-2 PMOS, stage-3 NMOS, stage-3 PMOS, stage-2 NMOS, bias PMOS |
-| U(k) trunks | Metal3, above the row, each from its drain tracks to its lane |
-| D(k) and node trunks | Metal3, below the row in a fixed order (D1 to D4, VIN, V1, V2, VOUT, V4, VLOAD), ground lowest over the array's dummy corner and on under the whole bottom row |
-| load switch | `pump_fbb` only, above the U trunks under the CK rows, its ports dropping on Metal3 to their trunks right of the last well |
-| shield | Metal4 on ground over the ground trunk and the trunks of VIN, V1, V2, VOUT and V4, between the array's Metal4 tracks, with Via3 to the ground trunk |
-| drops | Metal2, from each drain track, source bar and body ring straight up or down to its trunk |
+| stage k's capacitors | columns 2k - 1 and 2k, four units of C(k)U in rows 3 and 4 and four of C(k)D in rows 1 and 2 |
+| bias capacitors | `pump_fbb`, column 7, C4U in row 3 and C4D in row 2 |
+| dummy units | the rest of columns 7 and 8, which lie over the load switch |
+| wells | along the band, each stage's under its own columns, each well placed so that its pair's drain tracks lie on the strip's centre line |
+| drops | TopMetal2 from each capacitor's row tracks down to a pad in the gap beside the strip, a stack to Metal3 and a Metal3 wire of about 4 um onto each of the node's two pairs |
+| bottom plates | one Metal5 plate under each half of the stage columns, a Metal4 track under each column, CKB down to a Metal3 bus under the ring's bottom strip and CK up to one over its top strip |
+| steady trunks | Metal3 under the wells, from the top V4, VOUT, V2, V1, VIN and GND, under one Metal4 plate on ground tied to the ground trunk |
+| load switch | `pump_fbb` only, its block turned on its side under columns 7 and 8, VOUT and GND joined to their trunks on Metal4 over its port strips, VLOAD labelled on its strip |
+| bias stage's drops | in column 7, then on Metal4 under the middle strip to the bias pair in the stage-2 NMOS well and to the bias PMOS at the end of stage 3's wells |
+| dummy ring | the ring and the middle strip, tied to the ground trunk on Metal2 up the array's left edge |
 
-The stage-2 NMOS well comes late in the row because the FBB pump's bias pair shares it (both
-have their bodies on VOUT) and widens it. Every well before it then sits at the same place in
-both pumps, and tests/test_pump.py checks that every gate of the twin lies on a gate of the FBB
-pump and that both draw the same MIM. Each trunk keeps its height in both pumps. The pumps differ
-only in the body wiring, the bias stage, and the two lanes and trunks of the bias stage's nodes.
+The U and D of a stage are each other's mirror image wherever the layout allows. Each pumped node
+has the same four units, the same TopMetal2 tracks and the same drop, only on the other side of
+the strip. The cross-coupled pair itself is not symmetric: its lower drain track runs beside the
+source bar and the gate bar of the upper device's drain. We therefore draw the NMOS pairs with U on
+the upper track and the PMOS pairs with D there, so that each node has one pair of each kind.
 
-Each isolated well's n-ring is tied to its body net by the body's drop, which takes a Via1 on both
-rings. The stage-1 PMOS n-well of the FBB pump is on ground, like its guard ring.
+The twin has the same grid, with columns 7 and 8 all dummy units, and its wells start where the FBB
+pump's do. Each stage's wells begin at a fixed offset from the stage's first column, fitted to the
+FBB pump's stage 2 well, which also holds the bias NMOS, and its stage 3 group, which ends with the
+bias PMOS. tests/test_pump.py checks that every gate of the twin lies on a gate of the FBB pump,
+that both draw the same MIM, that every pumped node of stages 1 to 3 keeps within its own columns
+and 5 um, and that U and D of each stage carry the same area of Metal4, Metal5, TopMetal1 and
+TopMetal2 within 2 %.
 
-## Load switch
+`pump_stage` is the same tile alone: one stage's two columns with its two wells, drawn by the same
+code, with the NMOS well's n-ring on its own net ISO.
 
-`pump_fbb` holds the load switch (doc/load_switch.md) as an instance of its block, which
-`obelo.pump.build` places 2 um above the topmost U trunk, inside the area that the wells leave free
-under the array. There it lies under the two inner rows of capacitors, whose bottom plates carry
-CK. Its VOUT, VLOAD and GND leave the block on Metal3 and drop to their trunks 4 um right of the
-last well, past the end of the wells' Metal1 and Metal2. VLOAD has a trunk of its own below the
-row, beside VOUT, which the Metal4 shield covers with the other steady trunks, and it is labelled
-there. The core area is unchanged at 27,524 um2.
+## Steady trunks and shield
 
-The switch's nodes couple more to CK than to CKB. In the extracted `pump_fbb` that
-`signoff sim signoff/pump.toml restart --corner slow_cold` used at commit 15087b5, the sums of the
-capacitors between each node and the clocks are these.
+The steady trunks run under the wells, where no pumped node's metal passes. Every source, body and
+ring drops to its trunk on Metal2. A Metal4 plate on ground covers all trunks up to the last well,
+tied to the ground trunk by Via3 along its length, and keeps CKB's Metal5 plate above from kicking
+the steady nets. In the first floorplan such kicks gave 8.3 % of half-phase mismatch before a shield
+went in (doc/benches.md). The middle strip's Metal5 lies on ground over the wells' drain tracks.
 
-| node | to CK | to CKB | to ground |
-|---|---|---|---|
-| NM | 12.1 fF | 1.5 fF | 25.1 fF |
-| PG | 7.5 fF | 8.8 fF | 33.0 fF |
-| NN | 6.6 fF | 4.3 fF | 29.3 fF |
-| X | 8.2 fF | 1.2 fF | 16.8 fF |
-| GATE | 8.2 fF | 1.1 fF | 9.8 fF |
-| T | 6.7 fF | 1.1 fF | 6.8 fF |
-| ST | 10.1 fF | 1.4 fF | 10.4 fF |
+## Rooms for the MOS capacitors
 
-Each CK edge kicks these nodes by tens of millivolts and the next edge, 50 ns later, kicks them
-back, far faster than the detector's nanoampere branches respond. The restart probe with every one of these capacitors moved
-to ground behaved as the drawn switch did (doc/load_switch.md), so the coupling does not explain
-the restart rows. A Metal4 shield over the block, between the array's tracks, is left for the
-second floorplan.
+The next step puts a MOS capacitor of 1,600 um2 of gate under each pumped node's units. Each node
+of stages 1 to 3 has a room for it of the size that the capacitor primitive draws for 16 fingers
+of 10 um by 10 um with its well and rings, 49.74 um by 52.52 um (doc/primitives.md). The room lies
+under the node's own four units, centred on the stage's columns, 3.2 um above the wells for U and
+just below the trunks for D. `obelo.pump.build` returns the rooms, and
+tests/test_pump.py checks on both pumps that no Activ, GatPoly, NWell, nBuLay, pSD, Cont, Metal1 or
+Metal2 lies in a room, and that the node's top plates cover at least 80 % of it.
 
-## Shield over the steady trunks
+## Load that costs swing
 
-The trunks below the row run under the bottom row of capacitors, whose Metal5 plates all carry
-CKB. For the D trunks that coupling is in phase and helps. For the steady nets it is not. Each CKB
-edge kicked V1, V2 and V4, and the pump delivered 8.3 % more charge into VOUT in the CK half than
-in the CKB half, against 0.02 % for the schematic (doc/benches.md). A Metal4 plate on ground now
-lies over the ground trunk and the five steady trunks, in the spaces between the array's Metal4
-tracks, and Via3 ties each piece to the ground trunk, which runs under the whole bottom row for
-that. The plates keep 0.6 um from the tracks, as M4.f asks of metal wider than 5 um, and pieces
-narrower than 1 um are left out.
+`python3 characterise/floorplan/node_capacitance.py NETLIST --cell CELL` sums the extracted wiring
+capacitance on each pumped node. Capacitance to the node's own clock adds to the pump capacitor,
+and capacitance to a pumped node of the same phase moves with it, so neither costs swing. The load
+is the rest: the capacitance to ground, to the steady nets, to the other clock and to the antiphase
+pumped nodes. Its target is at most 20 fF on each pumped node of stages 1 to 3, with U and D of a
+stage within 2 fF.
 
-| coupling in the extracted `pump_fbb` | without the shield | with it |
+The first floorplan's figures come from the netlist that the CI run at commit e12f55d extracted,
+and the second's from the netlist that the CI run at commit ebef057 extracted.
+
+| node | first: GND | steady | other clock | antiphase | load | second: GND | steady | other clock | antiphase | load |
+|---|---|---|---|---|---|---|---|---|---|---|
+| U1 | 34.2 fF | 19.9 fF | 3.4 fF | 16.7 fF | 74.1 fF | 24.0 fF | 17.5 fF | 0.0 fF | 7.9 fF | 49.4 fF |
+| D1 | 40.4 fF | 19.1 fF | 2.8 fF | 20.6 fF | 82.9 fF | 24.0 fF | 17.7 fF | 0.1 fF | 7.9 fF | 49.8 fF |
+| U2 | 16.0 fF | 23.1 fF | 2.6 fF | 14.2 fF | 55.8 fF | 15.7 fF | 22.0 fF | 0.0 fF | 7.9 fF | 45.7 fF |
+| D2 | 23.6 fF | 21.8 fF | 2.3 fF | 14.6 fF | 62.3 fF | 15.7 fF | 22.2 fF | 0.1 fF | 8.0 fF | 46.0 fF |
+| U3 | 27.8 fF | 23.3 fF | 2.5 fF | 14.9 fF | 68.4 fF | 17.2 fF | 22.0 fF | 0.0 fF | 8.2 fF | 47.4 fF |
+| D3 | 36.9 fF | 21.7 fF | 2.1 fF | 14.3 fF | 75.0 fF | 17.3 fF | 22.3 fF | 0.1 fF | 8.2 fF | 47.9 fF |
+
+The second floorplan brings the load down by 23 fF to 33 fF, and U and D of each stage now lie
+within 0.5 fF of each other, against 6.5 fF to 8.8 fF before. `make checks` runs the script on both
+pumps with `--max-difference 2`, so a change that unbalances a stage fails CI. The twin's nodes
+carry 45.7 fF to 49.8 fF in the same run. The 20 fF target is not met, and signoff/pending lists it.
+
+### Where the rest comes from
+
+Two parts of the load do not depend on the floorplan.
+
+| part | each node | source |
 |---|---|---|
-| CKB to VIN, V1, V2, VOUT, V4 | 3.7, 6.7, 6.4, 5.1, 6.6 fF | 2.4, 3.0, 3.1, 3.0, 2.9 fF |
-| CK to the same | 0.5, 1.3, 1.3, 1.1, 2.3 fF | 0.4, 1.1, 0.9, 1.0, 1.1 fF |
-| half-phase mismatch at typical, nominal pump | 8.3 % | 3.75 % (400 steps a cycle) |
+| the switch pairs' own wiring | about 30 fF: 21.8 fF to the sources and bodies, 7.5 fF to the other drain | the extracted `xpair_test`, which holds one NMOS and one PMOS pair alone: on U, 5.5 fF to SN, 8.9 fF to SP, 3.3 fF to BN and 4.1 fF to BP, 3.5 fF to DN and 3.9 fF to DP |
+| the MIM units' top plates to the substrate | 14.4 fF, 3.6 fF for each of the four units | Magic's extraction, below |
 
-The shield adds 168 fF of capacitance from the steady nets to ground, which carries no charge over
-a cycle. The pumped nodes gain under 2 fF each.
+Magic, as signoff runs it on this kit, gives each MIM unit's top plate 3.6 fF to the substrate,
+although the plate lies wholly over its own Metal5 bottom plate, which shields it.
+`PYTHONPATH=. python3 characterise/floorplan/lone_unit.py` extracts one 25.8 um unit alone with
+the commands of signoff's extraction. It prints 3.606 fF from the top plate to the substrate, and
+the hand figure of the TopMetal1 plate's 635.0 um2 times the 5.649 aF/um2 that the kit's Magic
+technology file gives metal6 over the substrate, 3.587 fF. The extraction therefore takes the top
+plate's whole area term to the substrate and none of it to Metal5. That term is in every
+extracted bench that signoff runs, and we cannot remove it without editing the sign-off's
+extraction, so the load and the start-up figures carry it. tests/test_lone_unit.py runs the script.
+
+Without that term the pumped nodes of stages 1 to 3 carry 31 fF to 35 fF, nearly all of it the
+pairs' own wiring. So the 20 fF target cannot be met by the floorplan at the present switch widths.
+The pairs' share scales with the switch width, which the sizing study chooses.
+
+| attempt | load, stages 1 to 3 | U and D apart | run |
+|---|---|---|---|
+| first floorplan, common-centroid array and long trunks | 55.8 fF to 82.9 fF | up to 8.8 fF | CI at e12f55d |
+| second floorplan, each stage under its own units | 46.3 fF to 50.4 fF | up to 0.6 fF | `signoff extract` on an uncommitted copy of this floorplan with a Metal5 plate for each unit |
+| second floorplan with one Metal5 plate for each half | 45.7 fF to 49.8 fF | up to 0.5 fF | CI at ebef057 |
+| the last, without the MIM top plates' substrate term | 31.3 fF to 35.4 fF | up to 0.5 fF | the row above, less 14.4 fF of GND |
+
+One Metal5 plate for each half was meant to shield the top plates' edges between units from the
+substrate. It added 2.6 fF to 3.2 fF to each node's own clock and took only 0.4 fF to 0.6 fF off its
+ground, which shows that the substrate term lies under the plates and not at their edges.
+
+### Effect on start-up
+
+In the CI run at ebef057 the start-up bench on the extracted `pump_fbb` reaches 0.8 V at slow_cold
+in 55.9 us, against 61.9 us in the first floorplan and the limit of 50 us. A copy of that run's
+deck, with each pumped node's capacitance to ground reduced by 3.6 fF for each of its units
+(14.4 fF on stages 1 to 3 and 3.6 fF on the bias stage) and run with `ngspice -b run.sp`, starts in
+52.8 us. The design review's probe put 30 % of the first floorplan's load, about 22 fF, at
+49.3 us. The rest of the way to 50 us is for the MOS capacitors of the next step.
 
 ## Measured footprint
 
-These figures come from `make` on this tree, whose `signoff run signoff/pump.toml` passes DRC, LVS
-and extraction on every cell.
+These figures come from the CI run at commit ebef057, whose `signoff run signoff/pump.toml`
+passes DRC, LVS and extraction on every cell.
 
-| cell | size | area (signoff figure CELL.area_um2) | capacitance in the array | core limit |
-|---|---|---|---|---|
-| `pump_fbb` | 228.32 um x 120.55 um | 27,524 um2 | 26.07 pF | at most 30,000 um2 |
-| `pump_twin` | 221.24 um x 120.55 um | 26,670 um2 | 24.06 pF | |
-| `pump_stage` | 69.08 um x 120.55 um | 8,328 um2 | 8.02 pF | |
-| `caparray_test` | | 8,686 um2 | 7.996 pF | |
+| cell | size | area (signoff figure CELL.area_um2) | core limit |
+|---|---|---|---|
+| `pump_fbb` | 228.70 um x 129.90 um | 29,708 um2 | at most 30,000 um2 |
+| `pump_twin` | 228.70 um x 129.90 um | 29,708 um2 | |
+| `pump_stage` | 63.10 um x 129.90 um | 8,197 um2 | |
+| `caparray_test` | | 8,686 um2 | |
 
-`pump_fbb` meets the core_area row with 2,476 um2 to spare. The whole cell is its array, because
-the wells, trunks and lane stacks all lie inside the array's outline. The twin is narrower by the
-two lanes of the bias capacitors.
+`pump_fbb` meets the core_area row with 292 um2 to spare, where the first floorplan had 2,476 um2.
+The grid grew by one column, which the load switch needs on its side, and by the band between the
+halves, and lost the TopMetal1 lanes that ran beside the first array. The switch block is drawn in
+rows of at most 120 um, 126.97 um by 54.82 um, so that it fits under two columns on its side.
 
 ## Choice of unit
 
 `PYTHONPATH=. python3 characterise/floorplan/array_sizes.py` draws candidate arrays with the
-same primitive and prints their footprint. With bottom plates sharing a bus for each clock, it
-gives the following.
+array primitive of the first floorplan and prints their footprint. With bottom plates sharing a
+bus for each clock, it gives the following.
 
 | array | unit | grid | capacitance | area | per pF |
 |---|---|---|---|---|---|
@@ -128,17 +174,12 @@ gives the following.
 | three stages and bias, bias capacitors of 1 unit | 25.8 um (1 pF) | 6 x 5 | 26.067 pF | 30,582 um2 | 1,173 um2 |
 | three stages and bias, bias capacitors of 1 unit | 25.8 um (1 pF) | 9 x 3 | 26.067 pF | 30,754 um2 | 1,180 um2 |
 
-Every TopMetal1 lane runs the full height of the grid beside the array, so a tall grid pays for
-its lanes. The study's grids are at most four units wide, because a row of 18.2 um units holds four
-TopMetal2 tracks. A row of 25.8 um units holds six, which lets the pumps take the 4 x 7 grid of
-the same 28 cells at 27,524 um2 against 29,788 um2 for 7 x 4. Of the units tried, only the 1 pF unit keeps 4 pF pump
-capacitors and the bias stage under 30,000 um2.
-
-The price is the bias stage's size. One unit is the least a capacitor can have, so each bias
-capacitor is 1 pF, a quarter of a pump capacitor, where the paper's was 0.4 pF against 12.3 pF.
-The bias stage's switches are scaled with it to a quarter of the core's (8 um NMOS and 16 um PMOS
-against 30 um and 60 um). The forward-bias study may want a weaker bias stage, and it can narrow
-the switches without touching the array.
+Of the units tried, only the 1 pF unit keeps 4 pF pump capacitors and the bias stage under
+30,000 um2. Four such units per pumped node are also what a 2 by 2 block under which the MOS
+capacitor's room fits needs. The price is the bias stage's size. One unit is the least a capacitor
+can have, so each bias capacitor is 1 pF, a quarter of a pump capacitor, where the paper's was
+0.4 pF against 12.3 pF. The bias stage's switches are scaled with it to a quarter of the core's
+(8 um NMOS and 16 um PMOS against 30 um and 60 um).
 
 ## Switches and wells under the array
 
@@ -150,58 +191,21 @@ and beol/7_3_metalslits.drc, and in the MIM section of the Magic rules.
 |---|---|---|
 | Activ, GatPoly, pSD, NWell, nBuLay, Cont | allowed | no rule relates MIM or its plates to a front-end layer |
 | Metal1 to Metal3 | allowed | no rule relates them to MIM |
-| Metal4 | allowed, taken by the array's bottom-plate tracks under every column | no rule relates it to MIM |
+| Metal4 | allowed, taken by the bottom-plate tracks, the shield and the bias stage's drops | no rule relates it to MIM |
 | Via4 | only 0.81 um or more from any MIM | MIM.i, in the Magic rules only |
 | Metal5 | no, it is the bottom plate | MIM.c encloses each MIM by 0.6 um |
 | TopMetal1 | no, it is the top plate, and other TopMetal1 keeps 0.6 um from MIM | MIM.e |
-| metal slits | none needed on MIM | Slt.e1 |
+| metal slits | none needed on MIM, and the KLayout deck asks for none elsewhere | Slt.e1 |
 
-The array keeps Metal3 for its buses under the ring's bottom strip, so the trunks stay above it.
-The global density rules (Mn.k, at most 60 % of each metal, and TM1.d, at most 70 % of TopMetal1)
-hold over the whole chip and are checked only on finished tiles. Under the array Metal5 covers most
-of the area, which the chip's top level must balance.
+The drops' TopMetal1 pads keep 1.65 um from the units' and the strip's TopMetal1 (TM1.b asks
+1.64 um) and 1.35 um from their MIM, and their Via4 keep at least 1.4 um from MIM. The global density rules
+(Mn.k, at most 60 % of each metal, and TM1.d, at most 70 % of TopMetal1) hold over the whole chip
+and are checked only on finished tiles. Under the array Metal5 covers most of the area, which the
+chip's top level must balance.
 
-Signoff's DRC on this kit runs the KLayout deck, which has no MIM.i. The first `pump_stage`
-stacked the dummy ring down to Metal1 in the ring's corner with Via4 under 0.81 um from the ring's
-MIM strips, and DRC passed it. The array now brings the dummy net down to Metal2 itself, with its
-Via4 at 0.81 um from the strips. tests/test_array.py measures the distance on a drawn array, and
-tests/test_pump.py on both pumps as their layout scripts draw them. The same measurement, run once
-on a copy of `pump_fbb` with the old corner stack drawn in, found 16 edge pairs under 0.81 um.
-
-## Pumped-node parasitics
-
-`python3 characterise/floorplan/node_capacitance.py build/signoff/pump/netlists/pump_fbb.spice --cell pump_fbb`
-sums the extracted wiring capacitance on each pumped node, split by how the net at the other end
-swings. U nodes swing with CK and D nodes with CKB. A capacitor to a node of the same phase
-carries no charge over a cycle, one to a steady node or to ground carries the swing, and one to
-the other phase carries twice the swing. The load column counts them so, as the steady and ground
-capacitance plus twice the antiphase capacitance. The table comes from the netlist that the CI
-run at commit 2e5dc77 extracted, with the load switch in the cell.
-
-| node | in phase | antiphase | GND | steady | total | load |
-|---|---|---|---|---|---|---|
-| U1 | 83.2 fF | 20.0 fF | 34.2 fF | 19.9 fF | 157.3 fF | 94.1 fF |
-| D1 | 82.2 fF | 23.4 fF | 40.4 fF | 19.1 fF | 165.1 fF | 106.2 fF |
-| U2 | 100.0 fF | 16.8 fF | 16.0 fF | 23.1 fF | 155.8 fF | 72.6 fF |
-| D2 | 101.5 fF | 16.9 fF | 23.6 fF | 21.8 fF | 163.8 fF | 79.3 fF |
-| U3 | 86.3 fF | 17.3 fF | 27.8 fF | 23.3 fF | 154.7 fF | 85.8 fF |
-| D3 | 84.1 fF | 16.4 fF | 36.9 fF | 21.7 fF | 159.2 fF | 91.4 fF |
-| U4 | 26.1 fF | 10.4 fF | 10.7 fF | 7.7 fF | 54.7 fF | 39.1 fF |
-| D4 | 21.4 fF | 6.6 fF | 15.0 fF | 7.7 fF | 50.6 fF | 35.9 fF |
-
-The twin's six nodes carry 77 fF to 110 fF of load in the same run.
-
-The bands halve this load. The first layout of the pumps (commit d638738) mixed U and D units in
-every row, as the common-centroid assignment gives without bands. Its TopMetal2 tracks then ran
-over units of the other phase and beside tracks of the other phase, and the same script gave 36 fF
-to 65 fF of antiphase capacitance and 126 fF to 181 fF of load on the six pump nodes. With the
-bands, no row holds both phases, and the two phases meet only across two row gaps and between
-the lanes of U4 and D1.
-
-The start-up bench now carries these figures. On the extracted `pump_fbb` with the well bipolars
-and the load switch it reaches 0.8 V at slow_cold in 61.9 us, against a schematic-level 42.5 us
-and the limit of 50 us (doc/benches.md). Design review finding 13 puts about 3.6 us of start-up at
-slow_cold on each 20 fF on every pumped node, so 73 fF to 106 fF of load accounts for 13 us to
-19 us of that. The
-rest of the load is mostly the Metal3 trunks, which run from the wells at the left to the lanes at
-the right, up to 200 um long.
+Signoff's DRC on this kit runs the KLayout deck, which has no MIM.i. tests/test_pump.py measures
+Via4 against MIM on both pumps as their layout scripts draw them. Magic's full rules
+(characterise/moscap/magic_drc.tcl), run once on the second floorplan's `pump_fbb`, report MIM.i,
+MIM.c + MIM.d + M5.b and MIM.e as they did on the arrays of doc/primitives.md, and until the middle
+strip was kept 0.6 um from the ring's side strips also 8 places where MIM was not rectangular. We
+keep those findings open there.

@@ -32,8 +32,9 @@ The long devices keep the bias in the nanoampere range.
 ## Layout
 
 layout/load_switch.py draws the cell from its netlist with the block router of
-doc/primitives.md. `pump_fbb` places the same block above the U trunks, under the CK rows of the
-array, and joins its VOUT, VLOAD and GND to their trunks by Metal3 drops (doc/floorplan.md). The
+doc/primitives.md, in rows of at most 120 um. `pump_fbb` places the same block on its side under
+the two spare columns of the array and joins its VOUT and GND to their trunks on Metal4
+(doc/floorplan.md). The
 pass device's 4 um in four fingers keep the drop at 1 uA within 10 mV at every corner.
 
 ## Switch bench

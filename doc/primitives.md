@@ -199,12 +199,13 @@ schematic shows each as one cap_cmim with m = 8. The footprint is in doc/floorpl
 ### pump_stage
 
 One doubler stage: the NMOS pair MN1/MN2 in an isolated well on BN with its n-ring on ISO, the
-PMOS pair MP1/MP2 in an n-well on BP, and the pump capacitors C1 (U to CK) and C2 (D to CKB) in
-one array of the pumps' 1 pF unit, four units each, with the top plates on the pumped nodes and the
-Metal5 bottom plates on the clocks. Both wells lie under the array's lower left units. Metal3
-trunks take U above the wells and D below them to the capacitors' TopMetal1 lanes, with Via2 down
-to each pair's drain tracks. The dummy ring is tied to the guard rings on GND. U and D are
-labelled on the NMOS pair's drain tracks.
+PMOS pair MP1/MP2 in an n-well on BP, and the pump capacitors C1 (U to CK) and C2 (D to CKB), four
+units of the pumps' 1 pF unit each, with the top plates on the pumped nodes and the Metal5 bottom
+plates on the clocks. It is one stage's tile of the pumps' floorplan (doc/floorplan.md), drawn by
+the same code: C2 in the lower two rows, C1 in the upper two, the wells between them along the
+middle dummy strip, and each top plate dropped through the gap beside the strip onto the pairs'
+drain tracks. The steady nets run on Metal3 trunks under the wells, under a Metal4 plate on GND.
+The dummy ring is tied to the ground trunk. U and D are labelled on the NMOS pair's drain tracks.
 
 ## MOS capacitor
 
@@ -380,11 +381,11 @@ for each body net and kind, each isolated well with its n-ring on its body net.
 | GND | substrate, guard rings and the dummy ring |
 | VLOAD | `pump_fbb` only, the load's rail behind the load switch |
 
-V1, V2, every U(k) and D(k), and in `pump_fbb` V4, U4 and D4 are labelled on their Metal3 trunks
-so that a bench can probe them in the extracted netlist. `pump_fbb` holds the load switch as an
-instance of its block, placed above the U trunks and joined to VOUT, VLOAD and GND by Metal3 drops
-(doc/floorplan.md). Both pumps pass DRC, LVS and extraction
-in `signoff run signoff/pump.toml`, and the drain check holds their pairs.
+Every U(k) and D(k) is labelled on its first pair's drain track, and V1, V2 and in `pump_fbb` V4 on
+their Metal3 trunks, so that a bench can probe them in the extracted netlist. `pump_fbb` holds the
+load switch as an instance of its block, turned on its side under the two spare columns of the
+array and joined to the VOUT and GND trunks on Metal4 (doc/floorplan.md). Both pumps pass DRC, LVS
+and extraction in `signoff run signoff/pump.toml`, and the drain check holds their pairs.
 
 ## Chain
 
@@ -411,7 +412,7 @@ the n+ diffusion as the body tap of an isolated well. Its terminal is `guard`.
 
 `obelo.block.block` draws a small block from its schematic netlist. The PMOS, which must share one
 body net, go into n-wells and the NMOS, whose bodies must be on ground, into substrate rows. A row
-is at most 140 um wide, and each row gets a channel of Metal3 tracks above it, the last one below
+is at most 120 um wide, and each row gets a channel of Metal3 tracks above it, the last one below
 it too. Gates drop on Metal2 to the channel above their row, and drains, sources, chain ends and
 rings drop to the channel below. A net found in more than one channel is carried between them on
 a Metal2 riser right of the rows. Each port leaves on its track in the bottom channel.
@@ -422,8 +423,9 @@ router refuses a PMOS body on a second net, an NMOS body off ground, a port that
 and a terminal whose role it cannot route, and names the block.
 
 `load_switch` is drawn by layout/load_switch.py with this router from design/load_switch.sch
-(doc/load_switch.md). As `make` builds it, it is 151.4 um by 56.0 um, with its 19 PMOS (two of
-the chains among them) in two n-well rows on VOUT and its 10 NMOS in one substrate row. It passes
+(doc/load_switch.md). Its rows are at most 120 um long, so that the block fits on its side under
+two columns of the pumps' array. As `make` builds it, it is 127.0 um by 54.8 um, with its 19 PMOS
+(two of the chains among them) in two n-well rows on VOUT and its 10 NMOS in one substrate row. It passes
 DRC, LVS and extraction in `signoff run signoff/pump.toml` alone, and the guard-ring check holds
 it.
 
