@@ -6,7 +6,7 @@ S {}
 E {}
 T {pump_fbb into 20 pF on VOUT and the 1 uA NMOS mirror on VLOAD, started in its periodic steady state at typical.} 80 -290 0 0 0.3 0.3 {}
 T {The initial voltages are those of the extracted pump_fbb of the second floorplan at the end of a 60-cycle run of this deck,} 80 -260 0 0 0.3 0.3 {}
-T {600 steps a cycle, read by characterise/phase_state/initial.py. obelo.measure refuses a run whose charge drifts over 0.5 %.} 80 -230 0 0 0.3 0.3 {}
+T {600 steps a cycle, read by characterise/phase_state/initial.py. The rows phase_drift fail a run whose charge drifts over 0.5 %.} 80 -230 0 0 0.3 0.3 {}
 T {obelo.measure prints the charge through Vpump and Vsense in the CK-high and CKB-high halves of the last 6 cycles.} 80 -200 0 0 0.3 0.3 {}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 80 30 0 0 {name=l2 sig_type=std_logic lab=0}

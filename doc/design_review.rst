@@ -8,8 +8,9 @@ reading of the plan and were simulated with the decks in characterise/restart an
 characterise/well_bipolar. Cases 13 and 14 came from a reading of the plan with the load switch
 added, with short schematic-level cases at the kit corners. Cases 23 and 24 came from a reading
 of the plan with the drop-out on a falling VOUT, the sizing study, the dummy-ring check and the CI
-budget added, on copies of the signed-off decks of the extracted pumps. The review's cases 15 to
-22 and 25 to 27 are not in this table yet. This table keeps each case, how
+budget added, on copies of the signed-off decks of the extracted pumps. Case 15 came from a
+reading of the plan with MOS capacitance under the MIM units. The review's cases 16 to 22 and 25
+to 27 are not in this table yet. This table keeps each case, how
 severe it is, what the plan does about it, and the run that now covers it. A run that belongs to
 a later part of the plan is named as not built yet. The bench figures come from ``.ci/run`` at
 commit 2e5dc77, whose ``signoff run signoff/pump.toml`` ran every bench on the extracted cells
@@ -184,6 +185,23 @@ commit 2e5dc77, whose ``signoff run signoff/pump.toml`` ran every bench on the e
        V_off is 1.041 V at slow_cold, above the 0.841 V where the pump's current into
        a held VOUT falls to 1.05 uA, and 0.683 V and 0.642 V at typical and fast_hot,
        where the pump delivers over 8 uA from 0.5 V up.
+   * - 15
+     - The phase bench started from the first floorplan's state. With MOS capacitance on the
+       pumped nodes, VOUT at typical settled at 1.442 V against the bench's initial 1.355 V, and
+       the measured cycles still carried the step: four samples read 9.5 % to 13.1 % that read
+       2.2 % to 6.2 % once settled.
+     - Blocks a requirement as measured.
+     - The initial voltages come from a settled run of the same pump and stand in the bench with
+       the run that made them. A phase run whose charge per cycle drifts by more than 0.5 %
+       across its window fails, and every row is measured again on each new pump.
+     - The phase bench on the second floorplan in every sign-off run, started from the end of a
+       60-cycle run of its own deck on the same pump, 12 cycles with the last 6 measured, and the
+       rows phase_drift and phase_drift_nominal, which fail a run that drifts by more than
+       0.5 %. In the CI run at commit ebef057 the nominal pump and the 40 samples drifted
+       -0.251 % to +0.291 % and read 0.03 % to 3.94 %. On the same cells the first floorplan's
+       initial voltages gave -27.3 %, and 8 cycles from the new state gave over 0.5 % on 8 of the
+       41 runs (doc/benches.md). tests/test_measure.py holds drifts of 0.49 % and 0.51 % either
+       way against the rows' limit, and fails a window of one cycle.
    * - 23
      - The CI budget did not close with the MOS part planned for the pumped nodes. Extraction
        writes one line for each finger of at most 100 um2, so 4 x 400 um2 on each pumped node of

@@ -24,8 +24,8 @@ RELEASE_FLOOR = 0.1
 # outside the transient of the change.
 SETTLE = 0.05
 LOW = 0.8
-# The phase bench refuses a run whose charge per cycle drifts by more than this across its window, in percent, since
-# a bench started away from its settled state reads a false mismatch.
+# A phase run whose charge per cycle drifts by more than this across its window, in percent, started away from its
+# settled state and reads a false mismatch. The rows phase_drift and phase_drift_nominal of signoff/pump.toml fail it.
 DRIFT_LIMIT = 0.5
 
 
@@ -444,9 +444,9 @@ def measure(bench, wave, options):
         drift = drift_pct(charges)
         print(f"* charge per cycle drifts {drift:+.3f} % across the {len(charges)} whole cycles of the window")
         if abs(drift) > DRIFT_LIMIT:
-            raise MeasureError(f"the charge per cycle drifts {drift:+.3f} % across the {len(charges)} whole cycles of "
-                               f"the window, more than the {DRIFT_LIMIT} % limit, so the run did not start from this "
-                               "pump's settled state")
+            print(f"* that is more than the {DRIFT_LIMIT} % limit, so the run did not start from this pump's settled "
+                  "state, and its mismatch is no figure of the pump")
+        figures.append(("drift_pct", abs(drift)))
         figures += [("mismatch_pct", mismatch_pct(first, second)), ("charge_ck_fc", first * 1e15),
                     ("charge_ckb_fc", second * 1e15)]
     return figures

@@ -56,8 +56,11 @@ def test_each_half_phase_carries_its_capacitor_times_the_swing(tmp_path, capsys)
 
     # 4 pF and 2 pF, each pumped from 0.4 + 0.4 V into 0.6 V
     ck, ckb = 4e-12 * 0.2 * 1e15, 2e-12 * 0.2 * 1e15
-    assert list(printed) == ["mismatch_pct", "charge_ck_fc", "charge_ckb_fc"]
+    assert list(printed) == ["drift_pct", "mismatch_pct", "charge_ck_fc", "charge_ckb_fc"]
     assert printed["charge_ck_fc"] == pytest.approx(ck, rel=1e-3)
+
+    # Each whole cycle carries both halves, 1,200 fC, so the settled stage does not drift.
+    assert printed["drift_pct"] < 0.05
     assert printed["charge_ckb_fc"] == pytest.approx(ckb, rel=1e-3)
     assert printed["mismatch_pct"] == pytest.approx(100 * (ck - ckb) / ((ck + ckb) / 2), rel=1e-3)
 

@@ -1,5 +1,7 @@
 import re
 import subprocess
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +10,7 @@ from obelo import measure
 from obelo.junctions import Junction
 from obelo.measure import MeasureError, Waveforms
 
+REPOSITORY = Path(__file__).resolve().parents[1]
 PERIOD = 100e-9
 EDGE = 0.05
 FIGURE = re.compile(r"^(\S+) = (\S+)$", re.MULTILINE)
@@ -147,8 +150,8 @@ def test_main_prints_the_phase_figures(tmp_path, capsys):
     assert measure.main(["phase", "--raw", str(path), "--cycles", "4"]) == 0
 
     figures = {name: float(value) for name, value in FIGURE.findall(capsys.readouterr().out)}
-    assert figures == {"mismatch_pct": pytest.approx(40.0), "charge_ck_fc": pytest.approx(3000.0),
-                       "charge_ckb_fc": pytest.approx(2000.0)}
+    assert figures == {"drift_pct": pytest.approx(0.0, abs=1e-9), "mismatch_pct": pytest.approx(40.0),
+                       "charge_ck_fc": pytest.approx(3000.0), "charge_ckb_fc": pytest.approx(2000.0)}
 
 
 # Integral and average
@@ -453,29 +456,44 @@ def test_drift_without_two_cycles_or_a_positive_mean_raises(charges, message):
         measure.drift_pct(charges)
 
 
-def test_a_settled_phase_run_passes_and_prints_its_drift(tmp_path, capsys):
+def drift_rows():
+    """The maxima of the rows that hold the phase bench's drift, by row name."""
+    with open(REPOSITORY / "signoff" / "pump.toml", "rb") as file:
+        rows = tomllib.load(file)["spec"]
+    return {row["name"]: row["max"] for row in rows if row["figure"] == "phase.drift_pct"}
+
+
+def test_the_drift_rows_hold_the_samples_and_the_nominal_pump_to_the_limit():
+    assert drift_rows() == {"phase_drift": measure.DRIFT_LIMIT, "phase_drift_nominal": measure.DRIFT_LIMIT}
+
+
+def test_a_settled_phase_run_prints_its_drift(tmp_path, capsys):
     status, figures, out = run_phase(tmp_path, capsys, drifting(0.0))
     assert status == 0, out.err
-    assert figures == {"mismatch_pct": pytest.approx(100 * 2 / 52.5), "charge_ck_fc": pytest.approx(53.5),
-                       "charge_ckb_fc": pytest.approx(51.5)}
+    assert figures == {"drift_pct": pytest.approx(0.0, abs=1e-9), "mismatch_pct": pytest.approx(100 * 2 / 52.5),
+                       "charge_ck_fc": pytest.approx(53.5), "charge_ckb_fc": pytest.approx(51.5)}
     assert re.search(r"^\* charge per cycle drifts [+-]0\.000 % across the 5 whole cycles", out.out, re.MULTILINE)
+    assert "limit" not in out.out
 
 
 @pytest.mark.parametrize("drift", [0.49, -0.49], ids=["rising", "falling"])
-def test_a_phase_run_just_under_the_drift_limit_passes(tmp_path, capsys, drift):
+def test_a_phase_run_just_under_the_drift_limit_meets_the_rows(tmp_path, capsys, drift):
     status, figures, out = run_phase(tmp_path, capsys, drifting(drift))
     assert status == 0, out.err
-    assert set(figures) == {"mismatch_pct", "charge_ck_fc", "charge_ckb_fc"}
+    assert figures["drift_pct"] == pytest.approx(abs(drift), rel=1e-3)
+    assert all(figures["drift_pct"] <= limit for limit in drift_rows().values())
     assert f"drifts {drift:+.3f} %" in out.out
+    assert "limit" not in out.out
 
 
 @pytest.mark.parametrize("drift", [0.51, -0.51], ids=["rising", "falling"])
-def test_a_phase_run_just_past_the_drift_limit_fails(tmp_path, capsys, drift):
+def test_a_phase_run_just_past_the_drift_limit_fails_the_rows(tmp_path, capsys, drift):
     status, figures, out = run_phase(tmp_path, capsys, drifting(drift))
-    assert (status, figures) == (1, {})
-    assert out.err.count("\n") == 1
-    assert f"drifts {drift:+.3f} %" in out.err
-    assert f"more than the {measure.DRIFT_LIMIT} % limit" in out.err
+    assert status == 0, out.err
+    assert figures["drift_pct"] == pytest.approx(abs(drift), rel=1e-3)
+    assert all(figures["drift_pct"] > limit for limit in drift_rows().values())
+    assert f"drifts {drift:+.3f} %" in out.out
+    assert f"more than the {measure.DRIFT_LIMIT} % limit, so the run did not start from this pump's settled state" in out.out
 
 
 def test_a_phase_window_of_one_whole_cycle_fails(tmp_path, capsys):

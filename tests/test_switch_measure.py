@@ -472,6 +472,7 @@ def test_main_phase_counts_the_charge_of_the_load(tmp_path, capsys):
     status, figures, out = run_main(tmp_path, capsys, "phase", raw_bytes({"time": wave.time, **wave.vectors}),
                                     "--cycles", "4")
     assert status == 0, out.err
-    assert figures == {"mismatch_pct": pytest.approx(100 / 3.5, rel=PRINTED),
+    assert figures == {"drift_pct": pytest.approx(0.0, abs=1e-6),
+                       "mismatch_pct": pytest.approx(100 / 3.5, rel=PRINTED),
                        "charge_ck_fc": pytest.approx(4000.0, rel=PRINTED),
                        "charge_ckb_fc": pytest.approx(3000.0, rel=PRINTED)}

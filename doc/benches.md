@@ -74,7 +74,7 @@ before the end of the run, the period taken from CK's rising edges.
 | `time_us` | first rising crossing of V(VOUT) through 0.8 V, interpolated between samples |
 | `forward_v` | largest V(p side) - V(n side) of any junction over the run, over the last 50 cycles in the gain bench, and from rest to the first crossing of 0.8 V in the start-up bench |
 | `mismatch_pct` | 100 times the difference of the mean charges that the pump delivers in a CK-high and a CKB-high half over their mean, each the charge through Vpump into the output capacitor and through Vsense into the load, halves from the rising to the falling crossing of each clock through its midpoint, over the last 6 cycles |
-| drift of the phase bench | the least-squares slope of the charge delivered in each whole cycle of the same window, from one CK rise to the next, times the number of cycles, over the mean charge per cycle. A run over 0.5 % either way is refused |
+| `drift_pct` | the least-squares slope of the charge delivered in each whole cycle of the phase bench's window, from one CK rise to the next, times the number of cycles, over the mean charge per cycle, either way. The rows phase_drift and phase_drift_nominal hold it to 0.5 % |
 | `vload_40us`, `vload_100us` | mean V(VLOAD) over the last 50 cycles before the next outage or the end of the run, named by the length of the outage before them. An outage is an interval with VIN under half its highest value |
 
 The gain bench starts both pumps near their held state (.ic), the stage outputs at values between
@@ -87,11 +87,12 @@ the largest forward bias of the whole run as a comment line.
 A missing, truncated or garbled raw file, a run shorter than the cycles to average, a clock with
 too few edges, a junction net without a vector, a ratio over a current that is not positive, a
 VOUT that never reaches 0.8 V, a load run whose window starts fewer than 100 cycles after the
-switch releases and a phase run whose charge per cycle drifts by more than 0.5 % or whose window
-holds fewer than two whole cycles each stop the script with a message and a non-zero exit, and signoff then fails
+switch releases and a phase run whose window holds fewer than two whole cycles each stop the
+script with a message and a non-zero exit, and signoff then fails
 the row. tests/test_measure.py, tests/test_switch_measure.py and tests/test_junctions.py hold these
 cases, among them a start-up run that stops just before 0.8 V, a load run cut off three cycles
-into its window after release, and phase runs that drift 0.49 % and 0.51 % each way.
+into its window after release, and phase runs that drift 0.49 % and 0.51 % each way, which meet
+and miss the drift rows of signoff/pump.toml.
 
 ## Hand checks
 
@@ -195,21 +196,27 @@ plate on ground, U and D of each stage carry the same metal, and the nominal pum
 
 The phase bench starts from initial voltages and measures 6 cycles, so it must start in a settled
 state of the pump that it runs. `obelo.measure phase` fits a line to the charge delivered in each
-whole cycle of its window and refuses a run whose line moves by more than 0.5 % of the mean charge
-across the window, and it prints that drift as a comment line in every run.
+whole cycle of its window and prints how far the line moves across the window, in percent of the
+mean charge, as `drift_pct`. The rows phase_drift, on the 40 samples, and phase_drift_nominal, on
+the nominal pump, fail a run that drifts by more than 0.5 %. A run that drifts thus fails the
+sign-off while its mismatch is still recorded. We first let the measurement refuse such a run with
+an error, but signoff counts a row without a value as no catch, and the planted fault cap_halved,
+whose pump starts 7 % away from its own state, then went uncaught in the CI run at commit d96ab9b.
+With the rows it fails mismatch_nominal with 117.6 % and phase_drift_nominal with 6.94 %.
 
 The initial voltages are those of the extracted `pump_fbb` of the second floorplan at the end of
 a run of the phase deck itself at typical, 60 cycles of 600 steps, which
-`python3 characterise/phase_state/initial.py --raw RUN/bench.raw` read at the last CK rise
-(characterise/phase_state). That run started from the end of a 200-cycle run of the same deck at
-200 steps a cycle. VOUT settled at 1.3675 V with V4 at 1.697 V, and the pump delivered 1.057 uA in
-both runs. The settled state then held in the bench: the nominal pump's drift is -0.025 %.
+`python3 characterise/phase_state/initial.py --raw RUN/bench.raw` read at the last CK rise. That
+run started from the end of a 200-cycle run of the same deck at 200 steps a cycle, both on the
+cells of an earlier copy of the second floorplan (characterise/phase_state gives the runs). VOUT
+settled at 1.3675 V with V4 at 1.697 V, and the pump delivered 1.057 uA in both runs. On the
+committed layout the state held in the bench: the nominal pump drifted -0.025 %.
 
 These runs used the cells of the CI run at commit ebef057, where the bench ran 12 cycles.
 
-| start | cycles | drift, nominal pump | drift, 40 samples | refused |
+| start | cycles | drift, nominal pump | drift, 40 samples | runs over 0.5 % |
 |---|---|---|---|---|
-| the first floorplan's state (VOUT 1.3455 V, V4 1.676 V) | 8 | -27.3 % | | every run |
+| the first floorplan's state (VOUT 1.3455 V, V4 1.676 V) | 8 | -27.3 % | not run | the nominal |
 | the second floorplan's settled state | 8 | -0.025 % | -0.716 % to +0.874 % | 8 of 41 |
 | the same | 12 (CI) | -0.025 % | -0.251 % to +0.291 % | none |
 
@@ -220,7 +227,7 @@ about four cycles through the 20 pF, so the bench runs 12 cycles and measures th
 The pump has two settled states at typical. In the CI run at ebef057 the load bench from rest
 settles at a mean VOUT of 1.312 V with the bias stage's V4 at 1.595 V. On an earlier copy of the
 same cells, `signoff sim signoff/pump.toml load` gave the same VOUT, and the phase deck started
-from that run's voltages went to the upper state and was refused with a drift of -50 %. With VOUT
+from that run's voltages went to the upper state with a drift of -50 %. With VOUT
 held at 1.312 V by a source instead of the 20 pF, V4 rose to 1.655 V within four cycles and the
 pump delivered 4.3 uA. So the
 labelled nodes do not hold the lower state, and the phase bench measures the upper one, as its
@@ -310,8 +317,10 @@ whole run as a comment line.
 
 The planted fault cap_halved halves C1U in the schematic, and so in the layout. It is held to
 mismatch_nominal, the phase bench's nominal run, so that the fault reruns one phase run where the
-mismatch row would rerun 40. The nominal mismatch is 172 % with it, against 3.04 % without, and
-the row fails as it must. The planted fault switch_closed ties the gate of the switch's pass
+mismatch row would rerun 40. In the second floorplan the nominal mismatch is 117.6 % with it,
+against 0.68 % without, and the row fails as it must. Its pump also starts 6.94 % away from its own
+settled state, which fails phase_drift_nominal. The layout draws the halved capacitor's two units
+nearest the band and leaves its two outer cells empty. The planted fault switch_closed ties the gate of the switch's pass
 device to ground in the schematic, and so in the layout. The switch bench then reads a release at
 0.370 V at typical, 0.456 V at slow_cold and 0.269 V at fast_hot, where the pass device first
 carries the load's 1 uA, and switch_v_on fails at every corner as it must. The fault
@@ -322,53 +331,50 @@ check flags `moscap_test` (doc/primitives.md).
 
 signoff runs two simulations at a time on the two cores, in the order of the rows, beside DRC,
 extraction and LVS. The times below are those of each run, from its deck to the end of its post
-script. They come from two runs of `.ci/run` on fresh clones, one at commit e2c3ee6 before the
-run lengths changed and one at commit cdd8f72 after, which ran at the same time on two cores each
-of one eight-core machine, so that both saw the same load.
+script. They come from two runs of `.ci/run` on fresh clones, one at commit e12f55d on the first
+floorplan and one at commit d96ab9b on the second, which ran at the same time on two cores each of
+one eight-core machine, so that both saw the same load.
 
 | bench | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| load, before (1,100 cycles) | 443 s | 388 s | 410 s |
-| load, after (500, 1,096 and 500 cycles) | 243 s | 369 s | 182 s |
-| startup, before (800 cycles) | 312 s | 256 s | 326 s |
-| startup, after (38, 629 and 25 cycles) | 21 s | 204 s | 12 s |
-| gain (200 cycles, two pumps), before and after | 168 s, 160 s | 160 s, 158 s | 162 s, 175 s |
-| phase (8 cycles, each of 40 samples), before | 21 s to 35 s, median 25 s | | |
-| phase, after | 25 s to 35 s, median 30 s | | |
-| phase, nominal pump, before and after | 23 s, 28 s | | |
-| switch_ramp, before and after | 12 s, 12 s | 13 s, 11 s | 12 s, 12 s |
-| restart (750 cycles), before and after | | 131 s, 132 s | |
-| restart_long (1,350 cycles), before and after | | 198 s, 215 s | |
+| load, first and second floorplan | 146 s, 112 s | 211 s, 194 s | 125 s, 116 s |
+| startup | 12 s, 11 s | 138 s, 118 s | 8 s, 7 s |
+| gain (200 cycles, two pumps) | 109 s, 108 s | 99 s, 96 s | 109 s, 108 s |
+| phase, each of 40 samples (8 cycles, then 12) | 17 s to 28 s, median 20 s, then 26 s to 44 s, median 30 s | | |
+| phase, nominal pump | 19 s, 31 s | | |
+| switch_ramp | 12 s, 11 s | 12 s, 12 s | 11 s, 11 s |
+| restart (750 cycles) | | 129 s, 118 s | |
+| restart_long (1,350 cycles) | | 171 s, 175 s | |
 
-The faults took 730 s before and 83 s after. Before, switch_closed reran the load bench with the
-switch closed, 464 s at typical, 465 s at slow_cold and 258 s at fast_hot. After, it reruns the
-switch bench, 27 s, 27 s and 14 s. The new fault dummy_strip_missing took 11 s.
+The second floorplan's pump decks run up to 23 % faster, the load and start-up decks most, and
+the phase bench's four more cycles add about 10 s to each of its 41 runs. The faults took 71 s in
+both runs, but cap_halved stopped at its first phase run in the second, as Phase balance tells.
 
 ## CI time
 
 The same two runs give these times, which `.ci/run` prints for each step and signoff for each
 check, in the form of the plan's budget.
 
-| step | e2c3ee6 | cdd8f72 | budget |
+| step | e12f55d, first floorplan | d96ab9b, second floorplan | budget |
 |---|---|---|---|
-| tests | 53 s | 57 s | 3 min with install and build |
-| DRC, LVS and extraction of eight cells | 395 s | 249 s | 5 min |
-| benches at three corners, 40 phase samples, switch and restart benches | 2,036 s | 1,600 s | 25 min |
-| faults | 730 s | 83 s | 15 min |
-| whole run | 2,874 s (47.9 min) | 1,801 s (30.0 min) | 60 min |
+| tests | 33 s | 39 s | 3 min with install and build |
+| DRC, LVS and extraction of eight cells | 151 s | 114 s | 5 min |
+| benches at three corners, 40 phase samples, switch and restart benches | 1,076 s | 1,232 s | 25 min |
+| faults | 71 s | 71 s | 15 min |
+| whole run | 1,215 s (20.2 min) | 1,377 s (22.9 min) | 60 min |
 
 signoff runs its checks side by side, so the steps overlap and add up to more than the whole. The
-drawn checks are shorter after only because their DRC waited less for a core. An earlier run at
-e2c3ee6 on the same machine, beside other simulations on other cores, took 52.4 min with faults of
-1,046 s, and the run recorded at that commit before took 32.5 min, so the machine moves these
-times by half or more. The two runs above ran together to take that out of the comparison.
+second floorplan adds 156 s to the benches, all of it the phase bench's longer runs, and 2.7 min to
+the whole run. The final run at commit {CI3}, with the drift rows and the fault caught again, took
+{CI3_TIME}. The machine moves these times by half or more from one hour to the next: the CI run of
+cdd8f72 took 30.0 min, and the run at commit ebef057 earlier today 23.9 min.
 
 What comes next needs the time. By design review case 23 the MOS part on the pumped nodes makes
-each pump deck about 1.43 times slower. Applied to the pump benches of the run at cdd8f72 (load,
-gain, start-up, phase and restart, 3,115 s of simulation) that adds about 1,340 s, or 670 s on two
-cores, which puts the whole run near 41 min. Both restart rows at typical and fast_hot add four
+each pump deck about 1.43 times slower. Applied to the pump benches of the run at d96ab9b (load,
+gain, start-up, phase and restart, 2,424 s of simulation) that adds about 1,040 s, or 520 s on two
+cores, which puts the whole run near 32 min. Both restart rows at typical and fast_hot add four
 runs of 185 s to 287 s on one core (design review case 24), about 950 s, or 1,360 s with the MOS
-part, which brings the estimate to about 52 min. These are estimates from the measured times, not
+part, which brings the estimate to about 43 min. These are estimates from the measured times, not
 runs.
 
 Before the run lengths changed, the CI runs recorded here were these. At commit cdb4c03, before

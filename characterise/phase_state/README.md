@@ -25,14 +25,34 @@ cycles with the nodes saved.
 
 ## Checking the state
 
-`python3 -m obelo.measure phase` refuses a run whose charge per cycle drifts by more than 0.5 %
-across its window (`DRIFT_LIMIT`), so a phase run started away from its settled state fails
-instead of reading a false mismatch. Run the phase deck once with the new line and check that it
-passes.
+`python3 -m obelo.measure phase` prints the drift of the charge per cycle across its window as
+`drift_pct`, and the rows phase_drift and phase_drift_nominal of signoff/pump.toml fail a run that
+drifts by more than 0.5 % (`DRIFT_LIMIT`), so a phase run started away from its settled state
+fails instead of reading a false mismatch. Run the phase deck once with the new line and check its
+drift.
 
-This matters because the pump has two settled states at typical (doc/benches.md, Initial
-voltages). We read the load bench's waveforms of the sign-off run of commit e12f55d with this
-script and got VOUT at 1.3027 V and V4 at 1.5786 V, the lower state. The phase deck of the same
-run started from that line rose to a VOUT of 1.340 V in its 8 cycles, and the measurement refused
-it with a drift of -51.8 %. For that layout the load bench's state is therefore not one that the
-phase deck holds.
+This matters because the pump has two settled states at typical (doc/benches.md, Phase balance).
+The load bench from rest settles in the lower one, which the phase deck does not hold. On the
+first floorplan, the load bench's waveforms of the sign-off run of commit e12f55d gave VOUT at
+1.3027 V and V4 at 1.5786 V, and the phase deck started from that line rose to 1.340 V in its
+8 cycles with a drift of -51.8 %. The phase bench's line therefore comes from a long run of the
+phase deck itself.
+
+## The second floorplan's state
+
+The line in benches/phase.sch comes from two runs of the phase deck, edited in a copy of the
+folder where `signoff sim signoff/pump.toml phase --corner typical` had run it on an earlier copy of
+the second floorplan. That copy differed from the committed layout only in the ends of the middle
+strip and the Metal5 pads of the D drops. The first run started from VOUT at 1.3455 V and the other
+nodes at a state of the same pump with VOUT held at 1.312 V, and ran 200 cycles at 200 steps a
+cycle. The second ran 60 cycles at 600 steps from the first one's last state. Both saved every
+labelled node, as here for the second:
+
+    sed -e 's/cycles=12 steps=600/cycles=60 steps=600/' \
+        -e 's/^save v(ck) v(ckb) v(vout) v(vload) i(vpump) i(vsense)/& v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4)/' \
+        run.sp > long.sp
+    ngspice -b long.sp
+    python3 characterise/phase_state/initial.py --raw bench.raw
+
+VOUT settled at 1.3675 V with V4 at 1.697 V. In the CI run at commit ebef057, on the committed
+layout, the nominal pump drifted -0.025 % from that line.
