@@ -448,7 +448,8 @@ def test_drift_is_the_fitted_change_across_the_cycles_over_the_mean():
     assert measure.drift_pct([2.0, 2.0]) == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("charges, message", [([], "holds 0 whole clock cycles"), ([1e-12], "holds 1 whole clock cycle,"),
+@pytest.mark.parametrize("charges, message", [([], "holds 0 whole clock cycles"),
+                                              ([1e-12], "holds 1 whole clock cycle,"),
                                               ([1e-12, -2e-12], "no drift can be given")],
                          ids=["none", "one", "negative"])
 def test_drift_without_two_cycles_or_a_positive_mean_raises(charges, message):
@@ -493,7 +494,8 @@ def test_a_phase_run_just_past_the_drift_limit_fails_the_rows(tmp_path, capsys, 
     assert figures["drift_pct"] == pytest.approx(abs(drift), rel=1e-3)
     assert all(figures["drift_pct"] > limit for limit in drift_rows().values())
     assert f"drifts {drift:+.3f} %" in out.out
-    assert f"more than the {measure.DRIFT_LIMIT} % limit, so the run did not start from this pump's settled state" in out.out
+    message = f"more than the {measure.DRIFT_LIMIT} % limit, so the run did not start from this pump's settled state"
+    assert message in out.out
 
 
 def test_a_phase_window_of_one_whole_cycle_fails(tmp_path, capsys):
