@@ -11,7 +11,7 @@ the corners that its rows name. The phase bench also runs its 40 mismatch sample
 | load | vout_1u, forward_load, efficiency | `pump_fbb` from rest with 20 pF on VOUT and the 1 uA load on VLOAD, until 151 cycles after release and at least 500 cycles | `vout`, `forward_v`, `efficiency_pct`, `iload_ua`, `release_v`, `release_margin_v`, `release_us` |
 | gain | fbb_gain, forward_gain | `pump_fbb` and `pump_twin`, each VOUT held at 0.9 V by its own source, 200 cycles | `ratio`, `forward_v`, `fbb_ua`, `twin_ua` |
 | startup | startup, forward_startup | `pump_fbb` from rest onto 20 pF, until 10 cycles after VOUT reaches 0.8 V | `time_us`, `forward_v` |
-| phase | mismatch, mismatch_nominal | `pump_fbb` into 20 pF and the 1 uA load from its periodic steady state, 12 cycles, the last 6 measured | `mismatch_pct`, `charge_ck_fc`, `charge_ckb_fc` |
+| phase | mismatch, mismatch_nominal, phase_drift, phase_drift_nominal | `pump_fbb` into 20 pF and the 1 uA load from its periodic steady state, 12 cycles, the last 6 measured | `mismatch_pct`, `drift_pct`, `charge_ck_fc`, `charge_ckb_fc` |
 | switch_ramp | switch_v_on, switch_current_low, switch_current_low_hot, switch_current_on, switch_drop | `load_switch` alone, VOUT ramped from 0 V to 1.6 V and back over 20,500 us, the 1 uA load on VLOAD | `v_on`, `v_off`, `hysteresis_v`, `i_low_na`, `i_rise_na`, `i_after_na`, `i_on_na`, `drop_mv` |
 | restart, restart_long | restart_40us, restart_100us | `pump_fbb` from its settled state at slow_cold, VIN and both clocks off for 40 us in one deck and for 100 us in the other, which make writes from the first, 750 and 1,350 cycles | `vload_40us`, `vload_100us` |
 
@@ -235,11 +235,12 @@ own deck reaches it. We have not found what sets the bias stage in one state or 
 
 ## Results
 
-These figures come from `.ci/run` on a fresh clone of main at commit {CI2}, run on two cores.
+These figures come from `.ci/run` on a fresh clone of main at commit 030a4fa, run on two cores.
 `signoff run signoff/pump.toml` simulated every bench on the netlists that it had extracted from
 the layouts just built, the second floorplan (doc/floorplan.md). Each row stands next to its
 figure in the first floorplan, from the CI run at commit cdd8f72, whose benches were the same but
-for the phase bench's start. vout_1u, mismatch and core_area hold. Every other row of the
+for the phase bench's start and length. The CI run at ebef057, on the same layouts, gave the same
+values to all digits in every row that both runs hold. vout_1u, mismatch and core_area hold. Every other row of the
 specification misses at one corner at least, and signoff/pending lists each with its figure.
 
 | row | limit | corner | first floorplan | second floorplan |
@@ -264,6 +265,8 @@ The project's own rows are these. doc/load_switch.md gives the switch's figures 
 | switch_current_on | at most 50 nA | typical, slow_cold, fast_hot | 33.2, 23.8, 72.7 nA | 33.8, 24.2, 72.6 nA |
 | switch_drop | at most 10 mV | typical, slow_cold, fast_hot | 3.38, 1.71, 3.50 mV | 3.34, 1.70, 3.49 mV |
 | mismatch_nominal | at most 10 % | typical | 3.04 % | 0.68 % |
+| phase_drift | at most 0.5 % in each of 40 samples | typical | not measured | 0.002 % to 0.291 % |
+| phase_drift_nominal | at most 0.5 % | typical | not measured | 0.025 % |
 | restart_40us | at least 0.9 V | slow_cold | 0.049 V | 0.049 V |
 | restart_100us | at least 0.9 V | slow_cold | 0.057 V | 0.053 V |
 
@@ -365,8 +368,8 @@ check, in the form of the plan's budget.
 
 signoff runs its checks side by side, so the steps overlap and add up to more than the whole. The
 second floorplan adds 156 s to the benches, all of it the phase bench's longer runs, and 2.7 min to
-the whole run. The final run at commit {CI3}, with the drift rows and the fault caught again, took
-{CI3_TIME}. The machine moves these times by half or more from one hour to the next: the CI run of
+the whole run. The final run at commit 030a4fa, with the drift rows and every fault caught, took 1,215 s
+(20.2 min) on its own, with 1,079 s of benches and 67 s of faults. The machine moves these times by half or more from one hour to the next: the CI run of
 cdd8f72 took 30.0 min, and the run at commit ebef057 earlier today 23.9 min.
 
 What comes next needs the time. By design review case 23 the MOS part on the pumped nodes makes
