@@ -52,15 +52,18 @@ def label_ports(kit, top, ports, terminals):
         draw.label(found[0].layer, port, found[0].box.center())
 
 
-def wells(kit, layout, schematic, rings, guard, prefix=""):
+def wells(kit, layout, schematic, rings, guard, prefix="", arrange=None):
     """One well for each body net and kind of the schematic's MOS devices, cross-coupled pairs drawn as pairs.
     NMOS go into isolated p-wells whose n-ring net rings names, or the body net itself where rings is None, and PMOS
-    into n-wells. Returns a dict (kind, body net) to well."""
+    into n-wells. arrange, where given, takes each pair found and gives the pair to draw. Returns a dict (kind, body
+    net) to well."""
     placed = {}
     for body, instances in schematic.by_body().items():
         specs = [instance.spec() for instance in instances]
         for kind in ("nmos", "pmos"):
             pairs, single = find_pairs([spec for spec in specs if spec.kind == kind])
+            if arrange is not None:
+                pairs = [arrange(pair) for pair in pairs]
             items = pairs + single
             if not items:
                 continue

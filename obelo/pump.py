@@ -14,10 +14,8 @@ from .block import block
 from .kit import KitError, load_kit
 from .moscap import CapacitorSpec, mos_capacitor
 from .netlist import read_netlist
-from .pair import find_pairs
-from .place import join, label_ports, new_layout
+from .place import join, label_ports, new_layout, wells
 from .shapes import Drawing, Terminal, nm, snap
-from .wells import isolated_well, n_well
 
 GUARD = "GND"
 PUMPED = re.compile(r"([UD])(\d*)$")
@@ -65,7 +63,6 @@ SWITCH_TURN = db.Trans.R270
 class Floorplan:
     cell: str
     rooms: dict
-    strip: db.Box
     centre: int
 
 
@@ -108,7 +105,7 @@ def build(cell, netlist_path, gds_path, steady, spare_columns=0, rings=None):
             top.insert(db.CellInstArray(unit.cell_index(), db.Trans(origin)))
     plan = SimpleNamespace(ring=ring, gap_y=gap_y, ring_top=ring_top)
     corners = _ring(kit, draw, plan, inner, outer)
-    strip = _middle_strip(kit, draw, inner, centre)
+    _middle_strip(kit, draw, inner, centre)
 
     # plates
     buses = _bottom_plates(kit, draw, grid, nets, origins, inner, core, w, l, TILE_COLUMNS * len(stages))
@@ -116,7 +113,7 @@ def build(cell, netlist_path, gds_path, steady, spare_columns=0, rings=None):
     rows_tracks = _top_plates(kit, draw, grid, origins, unit_top, l)
 
     # wells, centred on the middle strip by their drain tracks
-    placed = _wells(kit, layout, schematic, rings, cell)
+    placed = wells(kit, layout, schematic, rings, GUARD, prefix=f"{cell}_", arrange=_flipped)
     groups = {}
     for key, well in placed.items():
         groups.setdefault(_group(cell, well, stages), []).append((key, well))
@@ -207,7 +204,7 @@ def build(cell, netlist_path, gds_path, steady, spare_columns=0, rings=None):
     named = list(schematic.ports) + [terminal.net for terminal in pumped if terminal.net not in schematic.ports]
     label_ports(kit, top, named, labels)
     layout.write(gds_path)
-    return Floorplan(cell, rooms, strip, centre)
+    return Floorplan(cell, rooms, centre)
 
 
 def _grid(cell, capacitors, spare_columns):
@@ -272,7 +269,6 @@ def _middle_strip(kit, draw, inner, centre):
     cut = nm(kit.rule("TV1_a"))
     margin = max(nm(kit.rule("Mim_d")), nm(kit.rule("TV1_d")) + inset)
     draw.cuts("Vmim", strip, cut, VMIM_SPACE, margin)
-    return strip
 
 
 def _bottom_plates(kit, draw, grid, nets, origins, inner, core, w, l, stage_columns):
@@ -381,34 +377,11 @@ def _top_plates(kit, draw, grid, origins, unit_top, l):
     return tracks
 
 
-def _wells(kit, layout, schematic, rings, cell):
-    """One well for each body net and kind, as obelo.place.wells draws them, with the flipped kinds' pairs drawn
-    D drain uppermost."""
-    placed = {}
-    for body, instances in schematic.by_body().items():
-        specs = [instance.spec() for instance in instances]
-        for kind in ("nmos", "pmos"):
-            pairs, single = find_pairs([spec for spec in specs if spec.kind == kind])
-            if kind in FLIPPED:
-                pairs = [_flipped(pair) for pair in pairs]
-            items = pairs + single
-            if not items:
-                continue
-            if kind == "nmos":
-                if rings is not None and body not in rings:
-                    raise KitError(f"{cell}: the NMOS body net {body} has no n-ring net in the layout script")
-                ring = body if rings is None else rings[body]
-                placed[kind, body] = isolated_well(kit, layout, items, body, ring, GUARD,
-                                                   name=f"{cell}_isowell_{body}")
-            else:
-                placed[kind, body] = n_well(kit, layout, items, body, GUARD, name=f"{cell}_nwell_{body}")
-    return placed
-
-
 def _flipped(pair):
-    """The pair with its devices swapped, so that its D drain takes the upper track."""
-    first, second = pair.drains
-    if PUMPED.match(first) and PUMPED.match(first).group(1) == "U":
+    """The pair to draw: a pair of a flipped kind with its devices swapped, so that its D drain takes the upper
+    track."""
+    first = PUMPED.match(pair.drains[0])
+    if pair.kind in FLIPPED and first and first.group(1) == "U":
         return replace(pair, names=pair.names[::-1], drains=pair.drains[::-1])
     return pair
 

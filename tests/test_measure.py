@@ -477,25 +477,19 @@ def test_a_settled_phase_run_prints_its_drift(tmp_path, capsys):
     assert "limit" not in out.out
 
 
-@pytest.mark.parametrize("drift", [0.49, -0.49], ids=["rising", "falling"])
-def test_a_phase_run_just_under_the_drift_limit_meets_the_rows(tmp_path, capsys, drift):
+@pytest.mark.parametrize("drift", [0.49, -0.49, 0.51, -0.51],
+                         ids=["under-rising", "under-falling", "past-rising", "past-falling"])
+def test_a_phase_run_just_under_the_drift_limit_meets_the_rows_and_one_just_past_fails_them(tmp_path, capsys, drift):
     status, figures, out = run_phase(tmp_path, capsys, drifting(drift))
     assert status == 0, out.err
     assert figures["drift_pct"] == pytest.approx(abs(drift), rel=1e-3)
-    assert all(figures["drift_pct"] <= limit for limit in drift_rows().values())
     assert f"drifts {drift:+.3f} %" in out.out
-    assert "limit" not in out.out
 
-
-@pytest.mark.parametrize("drift", [0.51, -0.51], ids=["rising", "falling"])
-def test_a_phase_run_just_past_the_drift_limit_fails_the_rows(tmp_path, capsys, drift):
-    status, figures, out = run_phase(tmp_path, capsys, drifting(drift))
-    assert status == 0, out.err
-    assert figures["drift_pct"] == pytest.approx(abs(drift), rel=1e-3)
-    assert all(figures["drift_pct"] > limit for limit in drift_rows().values())
-    assert f"drifts {drift:+.3f} %" in out.out
+    past = abs(drift) > measure.DRIFT_LIMIT
+    assert all((figures["drift_pct"] > limit) == past for limit in drift_rows().values())
     message = f"more than the {measure.DRIFT_LIMIT} % limit, so the run did not start from this pump's settled state"
-    assert message in out.out
+    assert (message in out.out) == past
+    assert ("limit" in out.out) == past
 
 
 def test_a_phase_window_of_one_whole_cycle_fails(tmp_path, capsys):
