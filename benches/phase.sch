@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {pump_fbb into 20 pF on VOUT and the 1 uA NMOS mirror on VLOAD, started in its periodic steady state at typical.} 80 -290 0 0 0.3 0.3 {}
-T {The initial voltages are those of the extracted pump_fbb of the second floorplan at the end of a 60-cycle run of this deck,} 80 -260 0 0 0.3 0.3 {}
-T {600 steps a cycle, read by characterise/phase_state/initial.py. The rows phase_drift fail a run whose charge drifts over 0.5 %.} 80 -230 0 0 0.3 0.3 {}
-T {obelo.measure prints the charge through Vpump and Vsense in the CK-high and CKB-high halves of the last 6 cycles.} 80 -200 0 0 0.3 0.3 {}
+T {pump_fbb into 20 pF on VOUT and the NMOS mirror trimmed to 1.00 uA on VLOAD, with the well bipolars at NPN beta 20,} 80 -320 0 0 0.3 0.3 {}
+T {started in its periodic steady state at typical. The initial voltages are those at the end of a settled run of this deck,} 80 -290 0 0 0.3 0.3 {}
+T {read by characterise/phase_state/initial.py. The rows phase_drift fail a run whose charge drifts over 0.5 %.} 80 -260 0 0 0.3 0.3 {}
+T {obelo.measure prints the charge through Vpump and Vsense in the CK-high and CKB-high halves of the last 6 cycles.} 80 -230 0 0 0.3 0.3 {}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 80 30 0 0 {name=l2 sig_type=std_logic lab=0}
 C {vsource.sym} 80 0 0 0 {name=Vin value=\{vdd\}}
@@ -69,10 +69,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1460 70 0 0 {name=l37 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1460 130 0 0 {name=l38 sig_type=std_logic lab=gate}
-C {isource.sym} 1460 100 0 0 {name=Iref value=0.92u}
+C {isource.sym} 1460 100 0 0 {name=Iref value=0.872u}
 C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=0 edge=1n cycles=12 steps=600
 .tran \{period/steps\} \{cycles*period\}
-.ic v(vout)=1.3647 v(v1)=0.6934 v(v2)=1.0292 v(v4)=1.6865 v(u1)=0.4004 v(d1)=0.6936 v(u2)=0.6944 v(d2)=1.0292 v(u3)=1.0295 v(d3)=1.3648 v(u4)=1.3545 v(d4)=1.6949
+.ic v(vout)=1.3083 v(v1)=0.6793 v(v2)=0.9937 v(v4)=1.5809 v(u1)=0.4004 v(d1)=0.6790 v(u2)=0.6814 v(d2)=0.9938 v(u3)=0.9945 v(d3)=1.3086 v(u4)=1.2746 v(d4)=1.5979
 .control
 save v(ck) v(ckb) v(vout) v(vload) i(vpump) i(vsense)
 set filetype=binary
@@ -80,3 +80,21 @@ run
 write bench.raw
 .endc"}
 C {lab_pin.sym} 800 180 2 0 {name=l1007 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 600 260 0 0 {name=l2001 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 600 280 0 0 {name=l2002 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 600 300 0 0 {name=l2003 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 600 320 0 0 {name=l2004 sig_type=std_logic lab=vpump}
+C {lab_pin.sym} 600 340 0 0 {name=l2005 sig_type=std_logic lab=0}
+C {lab_pin.sym} 800 260 2 0 {name=l2006 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 800 280 2 0 {name=l2007 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 800 300 2 0 {name=l2008 sig_type=std_logic lab=v4}
+C {lab_pin.sym} 800 320 2 0 {name=l2009 sig_type=std_logic lab=u1}
+C {lab_pin.sym} 800 340 2 0 {name=l2010 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 800 360 2 0 {name=l2011 sig_type=std_logic lab=u2}
+C {lab_pin.sym} 800 380 2 0 {name=l2012 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 800 400 2 0 {name=l2013 sig_type=std_logic lab=u3}
+C {lab_pin.sym} 800 420 2 0 {name=l2014 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 800 440 2 0 {name=l2015 sig_type=std_logic lab=u4}
+C {lab_pin.sym} 800 460 2 0 {name=l2016 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 800 480 2 0 {name=l2017 sig_type=std_logic lab=vload}
+C {pump_fbb_wells.sym} 700 260 0 0 {name=xwells beta=20}

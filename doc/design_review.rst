@@ -148,11 +148,12 @@ commit 2e5dc77, whose ``signoff run signoff/pump.toml`` ran every bench on the e
        FBB current held at 0.9 V fell by 3.9 % at fast_hot, where the gain row is already in
        doubt, and at typical the stage-2 well drew 2.6 uA from VOUT in the load run.
      - Degrades a figure.
-     - The load, gain and start-up decks carry NPN and PNP estimates at the labelled nodes, and a
-       row counts as met only at the high-gain estimate.
-     - The load, gain and start-up benches in every sign-off run, which carry an NPN or a pnpMPA
-       on every diffusion net of every well of both pumps at beta 20, derived from the netlists
-       by obelo.junctions (doc/benches.md). characterise/well_bipolar reads the same cards.
+     - The load, gain, start-up, phase and restart decks carry NPN and PNP estimates at the
+       labelled nodes, and a row counts as met only at the high-gain estimate.
+     - The load, gain, start-up, phase and restart benches in every sign-off run, which carry an
+       NPN or a pnpMPA on every diffusion net of every well of both pumps at beta 20, derived from
+       the netlists by obelo.junctions (doc/benches.md). characterise/well_bipolar reads the same
+       cards.
    * - 13
      - Current that the switch draws while VOUT is low, and the load on each pumped node, take
        start-up margin. At ss and -40 C with 3.6 pF and ideal capacitors, the pump reached 0.8 V

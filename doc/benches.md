@@ -11,7 +11,7 @@ the corners that its rows name. The phase bench also runs its 40 mismatch sample
 | load | vout_1u, forward_load, efficiency | `pump_fbb` from rest with 20 pF on VOUT and the 1 uA load on VLOAD, until 151 cycles after release and at least 500 cycles | `vout`, `forward_v`, `efficiency_pct`, `iload_ua`, `release_v`, `release_margin_v`, `release_us` |
 | gain | fbb_gain, forward_gain | `pump_fbb` and `pump_twin`, each VOUT held at 0.9 V by its own source, 200 cycles | `ratio`, `forward_v`, `fbb_ua`, `twin_ua` |
 | startup | startup, forward_startup | `pump_fbb` from rest onto 20 pF, until 10 cycles after VOUT reaches 0.8 V | `time_us`, `forward_v` |
-| phase | mismatch, mismatch_nominal, phase_drift, phase_drift_nominal | `pump_fbb` into 20 pF and the 1 uA load from its periodic steady state, 12 cycles, the last 6 measured | `mismatch_pct`, `drift_pct`, `charge_ck_fc`, `charge_ckb_fc` |
+| phase | mismatch, mismatch_nominal, phase_drift, phase_drift_nominal | `pump_fbb` with `pump_fbb_wells` into 20 pF and the load trimmed to 1.00 uA from its periodic steady state, 12 cycles, the last 6 measured | `mismatch_pct`, `drift_pct`, `charge_ck_fc`, `charge_ckb_fc` |
 | switch_ramp | switch_v_on, switch_current_low, switch_current_low_hot, switch_current_on, switch_drop | `load_switch` alone, VOUT ramped from 0 V to 1.6 V and back over 20,500 us, the 1 uA load on VLOAD | `v_on`, `v_off`, `hysteresis_v`, `i_low_na`, `i_rise_na`, `i_after_na`, `i_on_na`, `drop_mv` |
 | restart, restart_long | restart_40us, restart_100us | `pump_fbb` from its settled state at slow_cold, VIN and both clocks off for 40 us in one deck and for 100 us in the other, which make writes from the first, 750 and 1,350 cycles | `vload_40us`, `vload_100us` |
 
@@ -23,13 +23,15 @@ length and its largest time step are counts, `cycles` and `steps` a cycle, in it
 
 The load is an NMOS mirror of two 2 um by 10 um kit devices fed with 0.92 uA, as in
 characterise/restart. It conducts only above ground and draws 1.05 uA at 1.31 V at typical.
+The phase bench feeds it 0.872 uA, so that it draws 1.000 uA at 1.308 V at typical, the
+requirement's load where the mismatch row is read.
 It sits on VLOAD, behind the load switch inside `pump_fbb`, and nothing else switches it, so the
 load bench starts the pump from rest with the load connected from the first step. The 20 pF
 output capacitor stays on VOUT. doc/load_switch.md describes the switch and its own benches.
 
 The ports V1, V2 and V4 are labelled on their Metal3 trunks and every U and D of both pumps on its
-first pair's drain track, so the benches reach those nodes on the extracted netlist. The load, gain, start-up and restart decks
-attach the well bipolars there, a subcircuit for each pump (`pump_fbb_wells`, `pump_twin_wells`) with the NPN
+first pair's drain track, so the benches reach those nodes on the extracted netlist. The load, gain, start-up, phase and
+restart decks attach the well bipolars there, a subcircuit for each pump (`pump_fbb_wells`, `pump_twin_wells`) with the NPN
 gain at the high estimate of 20.
 
 ## Junctions and well bipolars
@@ -204,15 +206,18 @@ an error, but signoff counts a row without a value as no catch, and the planted 
 whose pump starts 7 % away from its own state, then went uncaught in the CI run at commit d96ab9b.
 With the rows it fails mismatch_nominal with 117.6 % and phase_drift_nominal with 6.94 %.
 
-The initial voltages are those of the extracted `pump_fbb` of the second floorplan at the end of
-a run of the phase deck itself at typical, 60 cycles of 600 steps, which
-`python3 characterise/phase_state/initial.py --raw RUN/bench.raw` read at the last CK rise. That
-run started from the end of a 200-cycle run of the same deck at 200 steps a cycle, both on the
-cells of an earlier copy of the second floorplan (characterise/phase_state gives the runs). VOUT
-settled at 1.3675 V with V4 at 1.697 V, and the pump delivered 1.057 uA in both runs. On the
-committed layout the state held in the bench: the nominal pump drifted -0.025 %.
+The phase deck carries `pump_fbb_wells` on the pump's side of Vpump, so that the current of the
+well bipolars is not counted as delivered charge. Its initial voltages are those of the extracted
+`pump_fbb` at the end of settled runs of the deck itself at typical, which
+`python3 characterise/phase_state/initial.py --raw RUN/bench.raw` read at the last CK rise. The
+first run started from the line of the deck without the bipolars and ran 200 cycles at 200 steps a
+cycle, and two runs of 60 cycles at 600 steps followed, the last with the mirror at 0.872 uA
+(characterise/phase_state gives the runs). VOUT settled at 1.3083 V with V4 at 1.5809 V, and the
+pump delivered 1.000 uA. In `signoff sim signoff/pump.toml phase --corner typical` on the cells of
+commit c99a2f1 the nominal pump then drifted 0.005 % and the 40 samples at most 0.192 %.
 
-These runs used the cells of the CI run at commit ebef057, where the bench ran 12 cycles.
+The deck without the bipolars settled in another state, with VOUT at 1.3675 V and V4 at 1.697 V.
+The cycle counts below were chosen on that deck, on the cells of the CI run at commit ebef057.
 
 | start | cycles | drift, nominal pump | drift, 40 samples | runs over 0.5 % |
 |---|---|---|---|---|
@@ -224,14 +229,15 @@ From the nominal state each sample settles at its own VOUT a few mV away, with a
 about four cycles through the 20 pF, so the bench runs 12 cycles and measures the last 6. The extra
 4 cycles cost about 8 s on each of the 41 runs.
 
-The pump has two settled states at typical. In the CI run at ebef057 the load bench from rest
-settles at a mean VOUT of 1.312 V with the bias stage's V4 at 1.595 V. On an earlier copy of the
-same cells, `signoff sim signoff/pump.toml load` gave the same VOUT, and the phase deck started
-from that run's voltages went to the upper state with a drift of -50 %. With VOUT
-held at 1.312 V by a source instead of the 20 pF, V4 rose to 1.655 V within four cycles and the
-pump delivered 4.3 uA. So the
-labelled nodes do not hold the lower state, and the phase bench measures the upper one, as its
-own deck reaches it. We have not found what sets the bias stage in one state or the other.
+With the well bipolars, the phase deck started from the line of the deck without them (VOUT
+1.3647 V, V4 1.6865 V) settled within 200 cycles at VOUT 1.3078 V and V4 1.5806 V, the state
+that the load bench reaches from rest (1.312 V and 1.595 V in the CI run at ebef057, with 1.05 uA
+of load). The two states at typical that this section named before thus belong to the decks with
+and without the bipolars. With them the stage-3 NMOS well on V4 draws about 20 times the junction
+current at the same forward bias, and V4 sits about 0.1 V lower. In a probe with a 0 V source in
+the sources of each half of the bias NMOS, the bias stage drew 48 fC from VOUT in each half at
+typical, almost as much as the load, and any difference between its two halves goes straight into
+the mismatch figure.
 
 ## Results
 
@@ -240,8 +246,15 @@ These figures come from `.ci/run` on a fresh clone of main at commit 030a4fa, ru
 the layouts just built, the second floorplan (doc/floorplan.md). Each row stands next to its
 figure in the first floorplan, from the CI run at commit cdd8f72, whose benches were the same but
 for the phase bench's start and length. The CI run at ebef057, on the same layouts, gave the same
-values to all digits in every row that both runs hold. vout_1u, mismatch and core_area hold. Every other row of the
+values to all digits in every row that both runs hold. vout_1u and core_area hold. Every other row of the
 specification misses at one corner at least, and signoff/pending lists each with its figure.
+
+The mismatch figures in the table were read on the phase deck without the well bipolars. With
+them and the load at 1.00 uA (Phase balance), `signoff sim signoff/pump.toml phase --corner
+typical` on the cells of commit c99a2f1 read 0.05 % to 10.50 %, median 1.77 %, and 1.19 % on the
+nominal pump. Sample 15 reads 10.50 % and fails the row, and every other sample reads under 5.9 %.
+A probe of the same deck at fast_hot, settled at 1,200 steps a cycle, read 10.17 % on sample 4,
+where 600 steps read 9.22 %. So mismatch fails at typical and at fast_hot with the bipolars.
 
 | row | limit | corner | first floorplan | second floorplan |
 |---|---|---|---|---|

@@ -31,22 +31,19 @@ drifts by more than 0.5 % (`DRIFT_LIMIT`), so a phase run started away from its 
 fails instead of reading a false mismatch. Run the phase deck once with the new line and check its
 drift.
 
-This matters because the pump has two settled states at typical (doc/benches.md, Phase balance).
-The load bench from rest settles in the lower one, which the phase deck does not hold. On the
-first floorplan, the load bench's waveforms of the sign-off run of commit e12f55d gave VOUT at
-1.3027 V and V4 at 1.5786 V, and the phase deck started from that line rose to 1.340 V in its
-8 cycles with a drift of -51.8 %. The phase bench's line therefore comes from a long run of the
-phase deck itself.
+The load bench from rest and the phase deck, both with the well bipolars, settle in the same state,
+up to the load's current, at typical (doc/benches.md, Phase balance). The deck without the bipolars settled about 0.1 V
+higher on V4, so a line read from that deck does not hold in this one.
 
-## The second floorplan's state
+## The state with the well bipolars
 
-The line in benches/phase.sch comes from two runs of the phase deck, edited in a copy of the
-folder where `signoff sim signoff/pump.toml phase --corner typical` had run it on an earlier copy of
-the second floorplan. That copy differed from the committed layout only in the ends of the middle
-strip and the Metal5 pads of the D drops. The first run started from VOUT at 1.3455 V and the other
-nodes at a state of the same pump with VOUT held at 1.312 V, and ran 200 cycles at 200 steps a
-cycle. The second ran 60 cycles at 600 steps from the first one's last state. Both saved every
-labelled node, as here for the second:
+The line in benches/phase.sch comes from three runs of the phase deck with `pump_fbb_wells`,
+edited in a copy of the folder where `signoff sim signoff/pump.toml phase --corner typical` had run
+it on the cells of commit c99a2f1. The first started from the line of the deck without the
+bipolars and ran 200 cycles at 200 steps a cycle. The second ran 60 cycles at 600 steps from the
+first one's last state with the mirror at 0.874 uA, and the third 60 cycles at 600 steps from the
+second's with the mirror at 0.872 uA, as committed. Each saved every labelled node, as here for the
+third:
 
     sed -e 's/cycles=12 steps=600/cycles=60 steps=600/' \
         -e 's/^save v(ck) v(ckb) v(vout) v(vload) i(vpump) i(vsense)/& v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4)/' \
@@ -54,5 +51,5 @@ labelled node, as here for the second:
     ngspice -b long.sp
     python3 characterise/phase_state/initial.py --raw bench.raw
 
-VOUT settled at 1.3675 V with V4 at 1.697 V. In the CI run at commit ebef057, on the committed
-layout, the nominal pump drifted -0.025 % from that line.
+VOUT settled at 1.3083 V with V4 at 1.5809 V, and the pump delivered 1.000 uA. The nominal pump
+drifted 0.005 % from that line in `signoff sim` on the same cells.
