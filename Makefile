@@ -9,7 +9,7 @@ PUMP_CELLS := pump_fbb pump_twin
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard obelo/*.py)
-BENCHES := load gain startup phase switch_ramp restart restart_long
+BENCHES := load gain startup phase phase_hot switch_ramp restart restart_long
 # well bipolars of each pump, a subcircuit under the pump's own ports
 BIPOLARS := $(PUMP_CELLS:%=build/bench/%_wells.spice)
 BENCH_DECKS := $(BENCHES:%=build/bench/%.spice)

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {pump_fbb into 20 pF on VOUT and the NMOS mirror trimmed to 1.00 uA on VLOAD, with the well bipolars at NPN beta 20,} 80 -320 0 0 0.3 0.3 {}
-T {started in its periodic steady state at typical. The initial voltages are those at the end of a settled run of this deck,} 80 -290 0 0 0.3 0.3 {}
-T {read by characterise/phase_state/initial.py. The rows phase_drift fail a run whose charge drifts over 0.5 %.} 80 -260 0 0 0.3 0.3 {}
+T {started in its periodic steady state at typical, or at fast_hot with hot=1 (phase_hot). Each line of initial voltages} 80 -290 0 0 0.3 0.3 {}
+T {comes from a settled run of this deck, read by characterise/phase_state/initial.py. The drift rows fail a run over 0.5 %.} 80 -260 0 0 0.3 0.3 {}
 T {obelo.measure prints the charge through Vpump and Vsense in the CK-high and CKB-high halves of the last 6 cycles.} 80 -230 0 0 0.3 0.3 {}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 80 30 0 0 {name=l2 sig_type=std_logic lab=0}
@@ -69,10 +69,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1460 70 0 0 {name=l37 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1460 130 0 0 {name=l38 sig_type=std_logic lab=gate}
-C {isource.sym} 1460 100 0 0 {name=Iref value=0.872u}
-C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param period=100n delay=0 edge=1n cycles=12 steps=600
+C {isource.sym} 1460 100 0 0 {name=Iref value=\{iref\}}
+C {code_shown.sym} 80 420 0 0 {name=run only_toplevel=false value=".param hot=0
+.param period=100n delay=0 edge=1n cycles=12 steps=\{hot == 1 ? 1200 : 600\} iref=\{hot == 1 ? 0.895u : 0.872u\}
 .tran \{period/steps\} \{cycles*period\}
-.ic v(vout)=1.3083 v(v1)=0.6793 v(v2)=0.9937 v(v4)=1.5809 v(u1)=0.4004 v(d1)=0.6790 v(u2)=0.6814 v(d2)=0.9938 v(u3)=0.9945 v(d3)=1.3086 v(u4)=1.2746 v(d4)=1.5979
+.if (hot == 1)
+.ic v(vout)=1.0835 v(v1)=0.5692 v(v2)=0.8439 v(v4)=1.3078 v(u1)=0.4151 v(d1)=0.5689 v(u2)=0.5717 v(d2)=0.8435 v(u3)=0.8468 v(d3)=1.0838 v(u4)=1.0853 v(d4)=1.3171
+.else
+.ic v(vout)=1.3047 v(v1)=0.6800 v(v2)=0.9939 v(v4)=1.5835 v(u1)=0.4004 v(d1)=0.6797 v(u2)=0.6820 v(d2)=0.9939 v(u3)=0.9946 v(d3)=1.3050 v(u4)=1.3058 v(d4)=1.6178
+.endif
 .control
 save v(ck) v(ckb) v(vout) v(vload) i(vpump) i(vsense)
 set filetype=binary

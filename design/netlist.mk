@@ -30,5 +30,10 @@ build/bench/restart_long.spice: build/bench/restart.spice
 	sed 's/^\.param down=5u up=45u stop=75u$$/.param down=5u up=105u stop=135u/' $< > $@
 	@grep -q '^\.param down=5u up=105u stop=135u$$' $@ || { echo "$< has no 40 us outage to lengthen" >&2; rm -f $@; exit 1; }
 
+# The fast_hot phase deck is the typical one with its own initial voltages, mirror current and steps.
+build/bench/phase_hot.spice: build/bench/phase.spice
+	sed 's/^\.param hot=0$$/.param hot=1/' $< > $@
+	@grep -q '^\.param hot=1$$' $@ || { echo "$< has no hot=0 to set" >&2; rm -f $@; exit 1; }
+
 # pump_fbb places the load switch, whose schematic and symbol it netlists too
 build/netlist/pump_fbb.spice: design/load_switch.sch design/load_switch.sym

@@ -7,6 +7,7 @@ E {}
 T {Three cross-coupled voltage doublers in series. Stage k pumps V(k-1) to V(k), with VIN as V0 and VOUT as V3.} 80 -640 0 0 0.3 0.3 {}
 T {Bodies after the paper's map: NMOS of stage k on V(k+1), PMOS of stage k on V(k-2), stage-1 PMOS on GND.} 80 -610 0 0 0.3 0.3 {}
 T {Stage 4 is the bias stage. It pumps VOUT to V4 for the stage-3 NMOS bodies and carries no load.} 80 -580 0 0 0.3 0.3 {}
+T {The bias NMOS are 0.3 um long, so that the bias stage's two halves draw equal charge from VOUT.} 80 -490 0 0 0.3 0.3 {}
 T {The load switch XSW connects VOUT to VLOAD once VOUT has risen past its release level.} 80 -520 0 0 0.3 0.3 {}
 T {Load switch} 1100 520 0 0 0.4 0.4 {}
 T {Each pump capacitor is the layout's 1 pF unit with m equal to the unit count, top plate c0 on the pumped node.} 80 -550 0 0 0.3 0.3 {}
@@ -233,7 +234,7 @@ m=4
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 0 {name=MN41
-l=0.13u
+l=0.3u
 w=8u
 ng=4
 m=1
@@ -241,7 +242,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 660 0 0 {name=MN42
-l=0.13u
+l=0.3u
 w=8u
 ng=4
 m=1

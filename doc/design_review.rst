@@ -9,7 +9,8 @@ characterise/well_bipolar. Cases 13 and 14 came from a reading of the plan with 
 added, with short schematic-level cases at the kit corners. Cases 23 and 24 came from a reading
 of the plan with the drop-out on a falling VOUT, the sizing study, the dummy-ring check and the CI
 budget added, on copies of the signed-off decks of the extracted pumps. Case 15 came from a
-reading of the plan with MOS capacitance under the MIM units. The review's cases 16 to 22 and 25
+reading of the plan with MOS capacitance under the MIM units. Case 29 came from the phase bench
+once it carried the well bipolars. The review's cases 16 to 22 and 25
 to 27 are not in this table yet. This table keeps each case, how
 severe it is, what the plan does about it, and the run that now covers it. A run that belongs to
 a later part of the plan is named as not built yet. The bench figures come from ``.ci/run`` at
@@ -233,6 +234,11 @@ commit 2e5dc77, whose ``signoff run signoff/pump.toml`` ran every bench on the e
        185 s to 287 s each on one core, about 950 s in all or 475 s on two cores, against the
        1,073 s that case 23 took off the whole run. With the MOS part the estimate for CI is
        about 52 min on two cores (doc/benches.md).
+   * - 29
+     - With the bipolars and 1 uA, sample 15 read 10.50 % at typical.
+     - Blocks a requirement.
+     - Bias NMOS lengthened to 0.3 um. fast_hot still reaches 15.03 %.
+     - mismatch; mismatch_hot, a stretch row (doc/benches.md).
 
 Two concerns came without numbers. An ABBA pair whose end diffusions both belong to one device
 loads U and D unequally, so the plan asks for equal drain diffusion in the extracted netlist of

@@ -45,7 +45,7 @@ BIAS_CHANNEL_WIDTH = 500
 # Left edges of each stage's well group, as offsets from the stage's first MIM column. They are fitted to the FBB
 # pump, whose stage 2 well holds the bias NMOS and whose stage 3 group ends with the bias PMOS, and the twin reuses
 # them so that its gates lie on the FBB pump's.
-GROUP_LEFT = {1: 4000, 2: -2200, 3: -4200}
+GROUP_LEFT = {1: 4000, 2: -3200, 3: -4200}
 TRUNK_WIDTH = 500
 TRUNK_PITCH = 800
 TRUNK_TOP_GAP = 300

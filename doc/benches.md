@@ -1,10 +1,11 @@
 # Benches
 
-Seven benches measure the specification's rows and the project's own on the extracted
+Eight benches measure the specification's rows and the project's own on the extracted
 `pump_fbb`, `pump_twin` and `load_switch`. Each is an xschem schematic in benches/, netlisted by
 `make` into build/bench/, and entered as a [[bench]] in signoff/pump.toml, so that `signoff run`
 simulates it on the netlists that it has just extracted, at typical, slow_cold and fast_hot or at
-the corners that its rows name. The phase bench also runs its 40 mismatch samples at typical.
+the corners that its rows name. The phase bench also runs its 40 mismatch samples at typical, and
+phase_hot the same 40 seeds at fast_hot.
 
 | bench | rows | what it runs | figures |
 |---|---|---|---|
@@ -12,6 +13,7 @@ the corners that its rows name. The phase bench also runs its 40 mismatch sample
 | gain | fbb_gain, forward_gain | `pump_fbb` and `pump_twin`, each VOUT held at 0.9 V by its own source, 200 cycles | `ratio`, `forward_v`, `fbb_ua`, `twin_ua` |
 | startup | startup, forward_startup | `pump_fbb` from rest onto 20 pF, until 10 cycles after VOUT reaches 0.8 V | `time_us`, `forward_v` |
 | phase | mismatch, mismatch_nominal, phase_drift, phase_drift_nominal | `pump_fbb` with `pump_fbb_wells` into 20 pF and the load trimmed to 1.00 uA from its periodic steady state, 12 cycles, the last 6 measured | `mismatch_pct`, `drift_pct`, `charge_ck_fc`, `charge_ckb_fc` |
+| phase_hot | mismatch_hot, phase_drift_hot | the phase deck at fast_hot, with its own initial voltages and the load trimmed to 1.00 uA there, 1,200 steps a cycle | as phase |
 | switch_ramp | switch_v_on, switch_current_low, switch_current_low_hot, switch_current_on, switch_drop | `load_switch` alone, VOUT ramped from 0 V to 1.6 V and back over 20,500 us, the 1 uA load on VLOAD | `v_on`, `v_off`, `hysteresis_v`, `i_low_na`, `i_rise_na`, `i_after_na`, `i_on_na`, `drop_mv` |
 | restart, restart_long | restart_40us, restart_100us | `pump_fbb` from its settled state at slow_cold, VIN and both clocks off for 40 us in one deck and for 100 us in the other, which make writes from the first, 750 and 1,350 cycles | `vload_40us`, `vload_100us` |
 
@@ -23,8 +25,10 @@ length and its largest time step are counts, `cycles` and `steps` a cycle, in it
 
 The load is an NMOS mirror of two 2 um by 10 um kit devices fed with 0.92 uA, as in
 characterise/restart. It conducts only above ground and draws 1.05 uA at 1.31 V at typical.
-The phase bench feeds it 0.872 uA, so that it draws 1.000 uA at 1.308 V at typical, the
-requirement's load where the mismatch row is read.
+The phase decks trim it to the requirement's load, where the mismatch rows are read. The phase
+bench feeds it 0.872 uA, and it draws 1.002 uA at 1.305 V at typical. phase_hot feeds it 0.895 uA,
+and it draws 1.002 uA at 1.084 V at fast_hot. The Makefile writes phase_hot from the phase deck by
+setting its parameter `hot`, which picks the initial voltages, the mirror's current and the steps.
 It sits on VLOAD, behind the load switch inside `pump_fbb`, and nothing else switches it, so the
 load bench starts the pump from rest with the load connected from the first step. The 20 pF
 output capacitor stays on VOUT. doc/load_switch.md describes the switch and its own benches.
@@ -126,6 +130,7 @@ The kit devices of the forward-bias check are 400 in parallel, so that the junct
 | gain | 200 | 20 | from the initial voltages above, the ratio settles within the first 50 cycles at typical and fast_hot, and reads 3 % low at slow_cold (Results) |
 | startup | 10 after VOUT reaches 0.8 V, at most 800 | 20 | the start-up ends at 0.8 V, and slow_cold reaches it at 62 us |
 | phase | 12, the last 6 measured | 600 | each mismatch sample settles at its own VOUT a few mV from the nominal state, with a time constant of about four cycles through the 20 pF (Phase balance) |
+| phase_hot | 12, the last 6 measured | 1,200 | as phase, and at fast_hot 600 steps read 0.9 points low (below) |
 | switch_ramp | 20,500 steps of 1 us | | 0.16 mV a step, slow beside the detector's settling |
 | restart | 750 | 10 | 5 us settled, 40 us off, 30 us on |
 | restart_long | 1,350 | 10 | 5 us settled, 100 us off, 30 us on |
@@ -181,7 +186,12 @@ longer run. In the gain bench 20 steps gave a ratio 0.15 % under and a forward b
 figures of 100 steps, whose shorter steps catch more of each peak. The phase figure needs many
 steps, because the charge of a half is a small difference of large currents at the clock edges.
 On the nominal pump 300, 400, 600, 800 and 1200 steps gave 3.52 %, 3.75 %, 3.97 %, 4.00 % and
-4.02 %, and 600 steps lie within 0.05 points of 1200.
+4.02 %, and 600 steps lie within 0.05 points of 1200. With the well bipolars, probes of the deck on
+the cells of commit c99a2f1 gave sample 15 at typical 9.98 % at 600 steps against 10.10 % at 1,200,
+and sample 4 at fast_hot 9.22 % at 600 steps against 10.17 % at 1,200. So phase_hot takes 1,200
+steps, and the phase bench keeps 600, which reads about 0.1 point low at typical. Tighter
+tolerances at 600 steps did not stand in for the shorter steps at fast_hot: trtol = 1 gave 10.26 %,
+reltol = 1e-4 gave 10.46 %, and the gear method lost the charge balance altogether.
 
 ## Phase balance
 
@@ -208,13 +218,14 @@ With the rows it fails mismatch_nominal with 117.6 % and phase_drift_nominal wit
 
 The phase deck carries `pump_fbb_wells` on the pump's side of Vpump, so that the current of the
 well bipolars is not counted as delivered charge. Its initial voltages are those of the extracted
-`pump_fbb` at the end of settled runs of the deck itself at typical, which
+`pump_fbb` at the end of settled runs of the deck itself, which
 `python3 characterise/phase_state/initial.py --raw RUN/bench.raw` read at the last CK rise. The
-first run started from the line of the deck without the bipolars and ran 200 cycles at 200 steps a
-cycle, and two runs of 60 cycles at 600 steps followed, the last with the mirror at 0.872 uA
-(characterise/phase_state gives the runs). VOUT settled at 1.3083 V with V4 at 1.5809 V, and the
-pump delivered 1.000 uA. In `signoff sim signoff/pump.toml phase --corner typical` on the cells of
-commit c99a2f1 the nominal pump then drifted 0.005 % and the 40 samples at most 0.192 %.
+typical line comes from 40 cycles at 600 steps and the fast_hot line from 30 cycles at 1,200
+steps, each started from the settled state of a trial layout of the same change, which runs of 100
+to 150 cycles at 200 or 300 steps had brought from the lines before it (characterise/phase_state
+gives the runs). At typical VOUT settled at 1.3047 V with V4 at 1.5835 V, and at fast_hot at
+1.0835 V with V4 at 1.3078 V. In `signoff sim` on the same cells the 40 samples then drifted at most
+0.173 % at typical and 0.204 % at fast_hot, and the nominal pump 0.007 % at typical.
 
 The deck without the bipolars settled in another state, with VOUT at 1.3675 V and V4 at 1.697 V.
 The cycle counts below were chosen on that deck, on the cells of the CI run at commit ebef057.
@@ -239,66 +250,92 @@ the sources of each half of the bias NMOS, the bias stage drew 48 fC from VOUT i
 typical, almost as much as the load, and any difference between its two halves goes straight into
 the mismatch figure.
 
+### What sets the mismatch
+
+We split the worst sample at each corner among the devices. ngspice's expanded listing of a
+sample's deck gives each finger's drawn width, length, threshold shift and mobility factor. A copy
+of the extracted netlist carries those values on one group of devices and the nominal values on
+the rest, and the nominal models then read the mismatch that the group alone makes. The groups add
+up to the whole sample within 0.2 point, and the copy with every group drawn reads 10.504 % against
+the sample's 10.502 % at typical. These runs used the cells of commit c99a2f1 and the phase deck with
+the bipolars.
+
+| devices drawn | typical, sample 15 | fast_hot, sample 4 |
+|---|---|---|
+| none, the nominal pump | 1.18 % | 1.54 % |
+| bias stage | 6.53 % | 2.17 % |
+| stage 2 | 5.01 % | 2.20 % |
+| stage 1 | 1.61 % | 1.97 % |
+| stage-3 NMOS | 1.11 % | 1.31 % |
+| stage-3 PMOS | 1.05 % | 8.60 % |
+| load switch and dummy devices | 1.20 % | 1.55 % |
+| all | 10.50 % | 10.08 % |
+
+At typical the bias stage carries most of it. In sample 15 its two halves drew 49.96 fC and
+44.40 fC from VOUT, a difference of 5.6 fC against the 5.3 fC between the pump's halves. Its NMOS
+were of the least length, four fingers of 2 um by 0.13 um, whose mean threshold shifts differed by
+9.4 mV between the two halves, and whose drawn length varies by 2 nm, 1.5 % of 0.13 um. The bias
+NMOS are now 0.3 um long. On the same sample's drawn values, scaled to the longer devices, the
+probe read 5.54 %, and in `signoff sim` on the cells that this change builds the 40 samples read
+0.19 % to 6.05 % at typical.
+
+At fast_hot the stage-3 PMOS carry sample 4. The mean drawn lengths of its two devices differed by
+2.0 nm, and their thresholds by 0.1 mV. In the pump as built, 9 of the 40 samples at fast_hot read
+over 10 %, up to 15.03 %, and stage 3 carries the worst of them: in sample 26 of a trial layout its
+NMOS alone read 6.70 % and its PMOS 7.07 %. The row mismatch_hot prints these figures as a stretch
+row, and signoff/pending lists them (Results).
+
 ## Results
 
-These figures come from `.ci/run` on a fresh clone of main at commit 030a4fa, run on two cores.
-`signoff run signoff/pump.toml` simulated every bench on the netlists that it had extracted from
-the layouts just built, the second floorplan (doc/floorplan.md). Each row stands next to its
-figure in the first floorplan, from the CI run at commit cdd8f72, whose benches were the same but
-for the phase bench's start and length. The CI run at ebef057, on the same layouts, gave the same
-values to all digits in every row that both runs hold. vout_1u and core_area hold. Every other row of the
-specification misses at one corner at least, and signoff/pending lists each with its figure.
+The right-hand column comes from `signoff sim signoff/pump.toml BENCH` on the cells that this
+layout builds, with the bias NMOS 0.3 um long and every deck as committed. signoff extracted the
+cells afresh for each bench. The middle column is the CI run at commit 030a4fa, whose bias NMOS were
+0.13 um long and whose phase deck had no well bipolars and 1.05 uA of load. vout_1u, mismatch and
+core_area hold. Every other row of the specification misses at one corner at least, and
+signoff/pending lists each with its figure.
 
-The mismatch figures in the table were read on the phase deck without the well bipolars. With
-them and the load at 1.00 uA (Phase balance), `signoff sim signoff/pump.toml phase --corner
-typical` on the cells of commit c99a2f1 read 0.05 % to 10.50 %, median 1.77 %, and 1.19 % on the
-nominal pump. Sample 15 reads 10.50 % and fails the row, and every other sample reads under 5.9 %.
-A probe of the same deck at fast_hot, settled at 1,200 steps a cycle, read 10.17 % on sample 4,
-where 600 steps read 9.22 %. So mismatch fails at typical and at fast_hot with the bipolars.
-
-| row | limit | corner | first floorplan | second floorplan |
+| row | limit | corner | CI at 030a4fa | bias NMOS of 0.3 um |
 |---|---|---|---|---|
-| vout_1u | at least 0.9 V | typical, slow_cold, fast_hot | 1.306, 1.426, 1.088 V | 1.310, 1.440, 1.093 V |
-| fbb_gain | at least 1.2 | typical, slow_cold, fast_hot | 1.734, 6.95, 1.020 | 1.695, 6.59, 1.007 |
-| startup | at most 50 us | typical, slow_cold, fast_hot | 2.75, 61.9, 1.50 us | 2.70, 55.9, 1.45 us |
-| forward_load | at most 0.45 V | typical, slow_cold, fast_hot | 0.761, 0.765, 0.723 V | 0.764, 0.769, 0.730 V |
-| forward_gain | at most 0.45 V | typical, slow_cold, fast_hot | 0.678, 0.675, 0.688 V | 0.676, 0.674, 0.695 V |
-| forward_startup | at most 0.45 V | typical, slow_cold, fast_hot | 0.652, 0.603, 0.620 V | 0.651, 0.589, 0.620 V |
-| mismatch | at most 10 % in each of 40 samples | typical | 0.79 % to 5.18 %, median 3.46 % | 0.03 % to 3.94 %, median 1.04 % |
-| core_area | at most 30,000 um2 | | 27,524 um2 | 29,708 um2 |
-| efficiency (stretch) | at least 50 % | typical, slow_cold, fast_hot | 13.6, 58.3, 6.0 % | 13.5, 59.6, 6.0 % |
+| vout_1u | at least 0.9 V | typical, slow_cold, fast_hot | 1.310, 1.440, 1.093 V | 1.306, 1.437, 1.089 V |
+| fbb_gain | at least 1.2 | typical, slow_cold, fast_hot | 1.695, 6.59, 1.007 | 1.692, 6.58, 1.012 |
+| startup | at most 50 us | typical, slow_cold, fast_hot | 2.70, 55.9, 1.45 us | 2.70, 57.0, 1.45 us |
+| forward_load | at most 0.45 V | typical, slow_cold, fast_hot | 0.764, 0.769, 0.730 V | 0.763, 0.769, 0.724 V |
+| forward_gain | at most 0.45 V | typical, slow_cold, fast_hot | 0.676, 0.674, 0.695 V | 0.673, 0.684, 0.690 V |
+| forward_startup | at most 0.45 V | typical, slow_cold, fast_hot | 0.651, 0.589, 0.620 V | 0.662, 0.678, 0.608 V |
+| mismatch | at most 10 % in each of 40 samples | typical | 0.03 % to 3.94 %, median 1.04 %, without the bipolars | 0.19 % to 6.05 %, median 1.14 % |
+| core_area | at most 30,000 um2 | | 29,708 um2 | 29,708 um2 |
+| efficiency (stretch) | at least 50 % | typical, slow_cold, fast_hot | 13.5, 59.6, 6.0 % | 13.2, 57.9, 5.9 % |
 
 The project's own rows are these. doc/load_switch.md gives the switch's figures in full.
 
-| row | limit | corner | first floorplan | second floorplan |
+| row | limit | corner | CI at 030a4fa | bias NMOS of 0.3 um |
 |---|---|---|---|---|
-| switch_v_on | at least 0.6 V | typical, slow_cold, fast_hot | 0.941, 1.270, 0.746 V | 0.937, 1.267, 0.743 V |
-| switch_current_low | at most 5 nA | typical, slow_cold | 6.94, 0.23 nA | 6.92, 0.21 nA |
-| switch_current_low_hot | at most 50 nA | fast_hot | 27.4 nA | 27.1 nA |
-| switch_current_on | at most 50 nA | typical, slow_cold, fast_hot | 33.2, 23.8, 72.7 nA | 33.8, 24.2, 72.6 nA |
-| switch_drop | at most 10 mV | typical, slow_cold, fast_hot | 3.38, 1.71, 3.50 mV | 3.34, 1.70, 3.49 mV |
-| mismatch_nominal | at most 10 % | typical | 3.04 % | 0.68 % |
-| phase_drift | at most 0.5 % in each of 40 samples | typical | not measured | 0.002 % to 0.291 % |
-| phase_drift_nominal | at most 0.5 % | typical | not measured | 0.025 % |
-| restart_40us | at least 0.9 V | slow_cold | 0.049 V | 0.049 V |
-| restart_100us | at least 0.9 V | slow_cold | 0.057 V | 0.053 V |
+| switch_v_on | at least 0.6 V | typical, slow_cold, fast_hot | 0.937, 1.267, 0.743 V | 0.937, 1.267, 0.743 V |
+| switch_current_low | at most 5 nA | typical, slow_cold | 6.92, 0.21 nA | 6.92, 0.21 nA |
+| switch_current_low_hot | at most 50 nA | fast_hot | 27.1 nA | 27.1 nA |
+| switch_current_on | at most 50 nA | typical, slow_cold, fast_hot | 33.8, 24.2, 72.6 nA | 33.8, 24.2, 72.6 nA |
+| switch_drop | at most 10 mV | typical, slow_cold, fast_hot | 3.34, 1.70, 3.49 mV | 3.34, 1.70, 3.49 mV |
+| mismatch_nominal | at most 10 % | typical | 0.68 %, without the bipolars | 1.00 % |
+| phase_drift | at most 0.5 % in each of 40 samples | typical | 0.002 % to 0.291 % | 0.005 % to 0.173 % |
+| phase_drift_nominal | at most 0.5 % | typical | 0.025 % | 0.007 % |
+| mismatch_hot (stretch) | at most 10 % in each of 40 samples | fast_hot | not run | 0.61 % to 15.03 %, median 4.75 %, 9 over 10 % |
+| phase_drift_hot | at most 0.5 % in each of 40 samples | fast_hot | not run | 0.003 % to 0.204 % |
+| restart_40us | at least 0.9 V | slow_cold | 0.049 V | 0.048 V |
+| restart_100us | at least 0.9 V | slow_cold | 0.053 V | 0.053 V |
 
-The start-up at slow_cold gains 6.1 us from the shorter pumped nodes and still misses by 5.9 us.
-doc/floorplan.md shows that the rest of the pumped nodes' load is the switch pairs' own wiring and
-the substrate term that Magic gives the MIM top plates, and that the start-up deck without that
-term reaches 0.8 V in 52.8 us. The switch releases at 12.1 us at typical, 86.0 us at slow_cold and
-8.7 us at fast_hot, against 13.8 us, 94.5 us and 11.0 us before, and the loaded pump reaches
-slightly higher VOUT at every corner.
+With the well bipolars and 1.00 uA the phase deck on the cells of commit c99a2f1, whose bias NMOS
+were 0.13 um long, read 0.05 % to 10.50 % at typical, median 1.77 %, and sample 15 failed the row.
+The same seeds at fast_hot, run in copies of the deck with an ideal 1.00 uA sink, read 0.15 % to
+19.84 %, median 6.05 %, with 14 samples over 10 %. The bias NMOS of 0.3 um bring typical to 6.05 %
+at most, and fast_hot to 15.03 % at most with 9 samples over 10 %, so mismatch holds and
+mismatch_hot misses. The mismatch samples of a new layout are new draws, since extraction numbers
+the fingers afresh, and the sample that reads worst moves.
 
-The gain ratio falls at every corner, because the twin gains more from the lighter nodes than the
-FBB pump: at typical the FBB pump delivers 10.77 uA against 10.59 uA before and the twin
-6.35 uA against 6.11 uA, at slow_cold 1.316 uA and 0.200 uA against 1.204 uA and 0.173 uA, and at
-fast_hot 12.76 uA and 12.67 uA against 12.73 uA and 12.48 uA. The gain row needs more capacitance,
-which the MOS capacitors of the next step and the sizing study bring.
-
-The nominal mismatch falls from 3.04 % to 0.68 % and the median over the 40 samples from 3.46 % to
-1.04 %, since U and D of each stage now carry the same load within 0.5 fF. The mismatch samples
-start from the nominal pump's settled state and run 12 cycles (Phase balance).
+The longer bias NMOS leak less from U4 and D4 into VOUT, so V4 settles 3 mV higher at typical and
+holds higher during the start-up at slow_cold. The forward bias of the stage-3 NMOS well over U3
+there rises from 0.589 V to 0.678 V, and the row's largest figure from 0.651 V to 0.678 V. The
+start-up at slow_cold takes 57.0 us against 55.9 us, and the gain at fast_hot rises from 1.007 to
+1.012. The switch's own rows do not move, since `load_switch` is the same cell.
 
 The largest forward bias lies on the stage-1 PMOS well on ground under U1 or D1 in the load bench
 and in the gain bench at fast_hot, and on the stage-3 NMOS well on V4 over U3 during the start-up

@@ -367,10 +367,12 @@ CKB. VIN is V0 and VOUT is V3.
 
 | cell | stages | bodies | capacitors |
 |---|---|---|---|
-| `pump_fbb` | three, and the bias stage from VOUT to V4 (8 um NMOS and 16 um PMOS, ng = 4) | the paper's map in design/body_map.txt | 4 units of 1 pF, and 1 unit for each bias capacitor |
+| `pump_fbb` | three, and the bias stage from VOUT to V4 (8 um NMOS of l = 0.3 um and 16 um PMOS of l = 0.13 um, ng = 4) | the paper's map in design/body_map.txt | 4 units of 1 pF, and 1 unit for each bias capacitor |
 | `pump_twin` | three | each on its own source | 4 units of 1 pF |
 
-The switches of stages 1 to 3 are 30 um NMOS and 60 um PMOS, ng = 12, l = 0.13 um. One well is drawn
+The switches of stages 1 to 3 are 30 um NMOS and 60 um PMOS, ng = 12, l = 0.13 um. The bias NMOS
+are 0.3 um long, so that the bias stage's two halves draw equal charge (doc/benches.md, Phase
+balance). One well is drawn
 for each body net and kind, each isolated well with its n-ring on its body net.
 
 | port | meaning |

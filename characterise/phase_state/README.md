@@ -37,19 +37,22 @@ higher on V4, so a line read from that deck does not hold in this one.
 
 ## The state with the well bipolars
 
-The line in benches/phase.sch comes from three runs of the phase deck with `pump_fbb_wells`,
-edited in a copy of the folder where `signoff sim signoff/pump.toml phase --corner typical` had run
-it on the cells of commit c99a2f1. The first started from the line of the deck without the
-bipolars and ran 200 cycles at 200 steps a cycle. The second ran 60 cycles at 600 steps from the
-first one's last state with the mirror at 0.874 uA, and the third 60 cycles at 600 steps from the
-second's with the mirror at 0.872 uA, as committed. Each saved every labelled node, as here for the
-third:
+benches/phase.sch holds two lines, picked by its parameter `hot`: the typical one for the phase
+bench and the fast_hot one for phase_hot. Each comes from runs of its own deck with
+`pump_fbb_wells`, edited in a copy of the folder where `signoff sim signoff/pump.toml phase_hot
+--corner fast_hot` had run it on the cells that the committed layout builds, with `hot` set as
+needed. The typical line comes from 40 cycles at 600 steps, and the fast_hot line from 30 cycles at
+1,200 steps, each started from the settled state of a trial layout that differed only in the
+stage-3 PMOS length. Those states came from the lines before them over 100 to 150 cycles at 200 or
+300 steps, then 40 to 60 cycles at the deck's own steps. Each run saved every labelled node, as
+here for a typical run:
 
-    sed -e 's/cycles=12 steps=600/cycles=60 steps=600/' \
+    sed -e 's/cycles=12 steps={hot == 1 ? 1200 : 600}/cycles=40 steps=600/' \
         -e 's/^save v(ck) v(ckb) v(vout) v(vload) i(vpump) i(vsense)/& v(v1) v(v2) v(v4) v(u1) v(d1) v(u2) v(d2) v(u3) v(d3) v(u4) v(d4)/' \
         run.sp > long.sp
     ngspice -b long.sp
     python3 characterise/phase_state/initial.py --raw bench.raw
 
-VOUT settled at 1.3083 V with V4 at 1.5809 V, and the pump delivered 1.000 uA. The nominal pump
-drifted 0.005 % from that line in `signoff sim` on the same cells.
+At typical VOUT settled at 1.3047 V with V4 at 1.5835 V, and at fast_hot at 1.0835 V with V4 at
+1.3078 V. In both the pump delivered 1.002 uA. The 40 samples drifted at most 0.173 % and 0.204 %
+from these lines in `signoff sim` on the same cells.
