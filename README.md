@@ -34,8 +34,8 @@ On a fresh machine, from the project's root:
 
 `make` writes netlists to build/netlist, layouts to build/gds, bench decks to build/bench and the
 sign-off's reports to build/signoff/pump. CI runs `.ci/run`, which installs what it uses, runs
-both and prints `signoff/pending`. On two cores it took 20 minutes at commit 030a4fa, most of it
-in the benches (doc/benches.md).
+both and prints `signoff/pending`. On two cores it took 39 minutes at commit 5ca5a18, most of it
+in the two phase benches' 80 mismatch samples (doc/benches.md).
 
 ## Layout
 

@@ -214,7 +214,8 @@ the nominal pump, fail a run that drifts by more than 0.5 %. A run that drifts t
 sign-off while its mismatch is still recorded. We first let the measurement refuse such a run with
 an error, but signoff counts a row without a value as no catch, and the planted fault cap_halved,
 whose pump starts 7 % away from its own state, then went uncaught in the CI run at commit d96ab9b.
-With the rows it fails mismatch_nominal with 117.6 % and phase_drift_nominal with 6.94 %.
+With the rows its phase run reads 166.2 % of mismatch and 6.53 % of drift in the CI run at commit
+5ca5a18, and the fault run, which runs mismatch_nominal alone, fails it.
 
 The phase deck carries `pump_fbb_wells` on the pump's side of Vpump, so that the current of the
 well bipolars is not counted as delivered charge. Its initial voltages are those of the extracted
@@ -276,25 +277,41 @@ At typical the bias stage carries most of it. In sample 15 its two halves drew 4
 were of the least length, four fingers of 2 um by 0.13 um, whose mean threshold shifts differed by
 9.4 mV between the two halves, and whose drawn length varies by 2 nm, 1.5 % of 0.13 um. The bias
 NMOS are now 0.3 um long. On the same sample's drawn values, scaled to the longer devices, the
-probe read 5.54 %, and in `signoff sim` on the cells that this change builds the 40 samples read
+probe read 5.54 %, and in the CI run at commit 5ca5a18 the 40 samples read
 0.19 % to 6.05 % at typical.
 
 At fast_hot the stage-3 PMOS carry sample 4. The mean drawn lengths of its two devices differed by
 2.0 nm, and their thresholds by 0.1 mV. In the pump as built, 9 of the 40 samples at fast_hot read
-over 10 %, up to 15.03 %, and stage 3 carries the worst of them: in sample 26 of a trial layout its
-NMOS alone read 6.70 % and its PMOS 7.07 %. The row mismatch_hot prints these figures as a stretch
-row, and signoff/pending lists them (Results).
+over 10 %, up to 15.03 %, and stage 3 carries the worst of them: in sample 26 of the trial layout
+with 0.18 um stage-3 PMOS its NMOS alone read 6.70 % and its PMOS 7.07 %. The row mismatch_hot prints these figures as a stretch
+row, because the locked pending list has no key for a row of our own, and signoff/pending lists
+them as obelo:miss:mismatch_hot (Results).
+
+Three attempts on the stage-3 PMOS at fast_hot missed the row. Each ran the 40 seeds of phase_hot
+from its own settled state, and the restart row at slow_cold.
+
+| stage-3 PMOS | how run | fast_hot, over 10 % | largest | restart_40us |
+|---|---|---|---|---|
+| 60 um by 0.13 um, as built | the CI run at commit 5ca5a18 | 9 of 40 | 15.03 % | 0.048 V |
+| 60 um by 0.18 um | `signoff sim` on a drawn trial layout | 4 of 40 | 12.32 % | 0.039 V |
+| 60 um by 0.15 um | the built cells with the devices edited | 6 of 40 | 13.34 % | 0.045 V, edited cells of c99a2f1 |
+| 90 um by 0.13 um | the built cells with the devices edited | 10 of 40 | 16.13 % | 0.049 V, edited cells of c99a2f1 |
+
+The 0.18 um devices took restart_40us down by a fifth and restart_100us from 0.053 V to 0.045 V,
+so they stay out. The restart runs of the edited rows edited the cells of commit c99a2f1, where the
+bias NMOS edited alone read 0.048 V. Edited devices keep the extracted wiring of the cells. The mismatch draws
+of the edited runs scale with the kit's own formulas, so they are new draws, as on a new layout.
 
 ## Results
 
-The right-hand column comes from `signoff sim signoff/pump.toml BENCH` on the cells that this
-layout builds, with the bias NMOS 0.3 um long and every deck as committed. signoff extracted the
-cells afresh for each bench. The middle column is the CI run at commit 030a4fa, whose bias NMOS were
+The right-hand column comes from `.ci/run` at commit 5ca5a18, with the bias NMOS 0.3 um long.
+`signoff sim signoff/pump.toml BENCH` on the same cells before that run gave the same figures to every
+printed digit. The middle column is the CI run at commit 030a4fa, whose bias NMOS were
 0.13 um long and whose phase deck had no well bipolars and 1.05 uA of load. vout_1u, mismatch and
 core_area hold. Every other row of the specification misses at one corner at least, and
 signoff/pending lists each with its figure.
 
-| row | limit | corner | CI at 030a4fa | bias NMOS of 0.3 um |
+| row | limit | corner | CI at 030a4fa | CI at 5ca5a18 |
 |---|---|---|---|---|
 | vout_1u | at least 0.9 V | typical, slow_cold, fast_hot | 1.310, 1.440, 1.093 V | 1.306, 1.437, 1.089 V |
 | fbb_gain | at least 1.2 | typical, slow_cold, fast_hot | 1.695, 6.59, 1.007 | 1.692, 6.58, 1.012 |
@@ -308,7 +325,7 @@ signoff/pending lists each with its figure.
 
 The project's own rows are these. doc/load_switch.md gives the switch's figures in full.
 
-| row | limit | corner | CI at 030a4fa | bias NMOS of 0.3 um |
+| row | limit | corner | CI at 030a4fa | CI at 5ca5a18 |
 |---|---|---|---|---|
 | switch_v_on | at least 0.6 V | typical, slow_cold, fast_hot | 0.937, 1.267, 0.743 V | 0.937, 1.267, 0.743 V |
 | switch_current_low | at most 5 nA | typical, slow_cold | 6.92, 0.21 nA | 6.92, 0.21 nA |
@@ -370,9 +387,9 @@ whole run as a comment line.
 
 The planted fault cap_halved halves C1U in the schematic, and so in the layout. It is held to
 mismatch_nominal, the phase bench's nominal run, so that the fault reruns one phase run where the
-mismatch row would rerun 40. In the second floorplan the nominal mismatch is 117.6 % with it,
-against 0.68 % without, and the row fails as it must. Its pump also starts 6.94 % away from its own
-settled state, which fails phase_drift_nominal. The layout draws the halved capacitor's two units
+mismatch row would rerun 40. In the CI run at commit 5ca5a18 the nominal mismatch is 166.2 % with
+it, against 1.00 % without, and the row fails as it must. Its pump also starts 6.53 % away from its
+own settled state, which phase_drift_nominal would fail. The layout draws the halved capacitor's two units
 nearest the band and leaves its two outer cells empty. The planted fault switch_closed ties the gate of the switch's pass
 device to ground in the schematic, and so in the layout. The switch bench then reads a release at
 0.370 V at typical, 0.456 V at slow_cold and 0.269 V at fast_hot, where the pass device first
@@ -384,51 +401,49 @@ check flags `moscap_test` (doc/primitives.md).
 
 signoff runs two simulations at a time on the two cores, in the order of the rows, beside DRC,
 extraction and LVS. The times below are those of each run, from its deck to the end of its post
-script. They come from two runs of `.ci/run` on fresh clones, one at commit e12f55d on the first
-floorplan and one at commit d96ab9b on the second, which ran at the same time on two cores each of
-one eight-core machine, so that both saw the same load.
+script, in the run of `.ci/run` at commit 5ca5a18 on two cores of an eight-core machine, whose other
+cores ran trial simulations at the same time.
 
 | bench | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| load, first and second floorplan | 146 s, 112 s | 211 s, 194 s | 125 s, 116 s |
-| startup | 12 s, 11 s | 138 s, 118 s | 8 s, 7 s |
-| gain (200 cycles, two pumps) | 109 s, 108 s | 99 s, 96 s | 109 s, 108 s |
-| phase, each of 40 samples (8 cycles, then 12) | 17 s to 28 s, median 20 s, then 26 s to 44 s, median 30 s | | |
-| phase, nominal pump | 19 s, 31 s | | |
-| switch_ramp | 12 s, 11 s | 12 s, 12 s | 11 s, 11 s |
-| restart (750 cycles) | | 129 s, 118 s | |
-| restart_long (1,350 cycles) | | 171 s, 175 s | |
+| load | 107 s | 180 s | 103 s |
+| startup | 13 s | 137 s | 9 s |
+| gain (200 cycles, two pumps) | 111 s | 103 s | 132 s |
+| phase, 40 samples and the nominal pump, 600 steps | 25 s to 44 s, median 33 s | | |
+| phase_hot, 40 samples, 1,200 steps | | | 41 s to 51 s, median 46 s |
+| switch_ramp | 10 s | 10 s | 10 s |
+| restart (750 cycles) | | 93 s | |
+| restart_long (1,350 cycles) | | 142 s | |
 
-The second floorplan's pump decks run up to 23 % faster, the load and start-up decks most, and
-the phase bench's four more cycles add about 10 s to each of its 41 runs. The faults took 71 s in
-both runs, but cap_halved stopped at its first phase run in the second, as Phase balance tells.
+The phase runs with the well bipolars take about 3 s more than the 30 s median without them, and
+phase_hot's 40 runs add about 1,840 s of simulation, or 920 s on two cores.
 
 ## CI time
 
-The same two runs give these times, which `.ci/run` prints for each step and signoff for each
-check, in the form of the plan's budget.
+`.ci/run` prints the time of each step and signoff that of each check, in the form of the plan's
+budget.
 
-| step | e12f55d, first floorplan | d96ab9b, second floorplan | budget |
-|---|---|---|---|
-| tests | 33 s | 39 s | 3 min with install and build |
-| DRC, LVS and extraction of eight cells | 151 s | 114 s | 5 min |
-| benches at three corners, 40 phase samples, switch and restart benches | 1,076 s | 1,232 s | 25 min |
-| faults | 71 s | 71 s | 15 min |
-| whole run | 1,215 s (20.2 min) | 1,377 s (22.9 min) | 60 min |
+| step | 030a4fa, phase without the bipolars | 73f6d6d, phase with them | 5ca5a18, with phase_hot | budget |
+|---|---|---|---|---|
+| tests | 36 s | 50 s | 42 s | 3 min with install and build |
+| DRC, LVS and extraction of eight cells | 122 s | 156 s | 112 s | 5 min |
+| benches at three corners, 80 phase samples, switch and restart benches | 1,079 s | 1,206 s | 2,196 s | 40 min |
+| faults | 67 s | 71 s | 64 s | 15 min |
+| whole run | 20.2 min | 22.9 min | 39.0 min | 60 min |
 
 signoff runs its checks side by side, so the steps overlap and add up to more than the whole. The
-second floorplan adds 156 s to the benches, all of it the phase bench's longer runs, and 2.7 min to
-the whole run. The final run at commit 030a4fa, with the drift rows and every fault caught, took 1,215 s
-(20.2 min) on its own, with 1,079 s of benches and 67 s of faults. The machine moves these times by half or more from one hour to the next: the CI run of
-cdd8f72 took 30.0 min, and the run at commit ebef057 earlier today 23.9 min.
+run at 030a4fa had 40 phase samples, and the bench budget was 25 min. phase_hot's 40 samples at
+1,200 steps take the benches to 36.6 min, so the bench budget is now 40 min within the 60 min of
+the whole run. The runs at 73f6d6d and 5ca5a18 shared the machine with trial simulations on its
+other cores, and the machine moves these times by half or more from one hour to the next.
 
 What comes next needs the time. By design review case 23 the MOS part on the pumped nodes makes
-each pump deck about 1.43 times slower. Applied to the pump benches of the run at d96ab9b (load,
-gain, start-up, phase and restart, 2,424 s of simulation) that adds about 1,040 s, or 520 s on two
-cores, which puts the whole run near 32 min. Both restart rows at typical and fast_hot add four
-runs of 185 s to 287 s on one core (design review case 24), about 950 s, or 1,360 s with the MOS
-part, which brings the estimate to about 43 min. These are estimates from the measured times, not
-runs.
+each pump deck about 1.43 times slower. The pump benches of the run at 5ca5a18 (load, gain,
+start-up, both phase decks and restart) took about 4,600 s of simulation, so the MOS part would
+add about 1,980 s, or 990 s on two cores, and put the whole run near 56 min. Both restart rows at
+typical and fast_hot would add about 1,360 s with the MOS part, or 680 s on two cores, which brings
+the estimate past the 60 min. So the MOS part needs the phase decks shortened first, for example a
+start nearer each sample's own state. These are estimates from the measured times, not runs.
 
 Before the run lengths changed, the CI runs recorded here were these. At commit cdb4c03, before
 the load switch, CI took 2,015 s. At commit 2e5dc77, with the switch, it took 3,144 s (52.4 min),
