@@ -42,8 +42,8 @@ bench and the fast_hot one for phase_hot. Each comes from runs of its own deck w
 `pump_fbb_wells`, edited in a copy of the folder where `signoff sim signoff/pump.toml phase_hot
 --corner fast_hot` had run it on the cells that the committed layout builds, with `hot` set as
 needed. The typical line comes from 40 cycles at 600 steps, and the fast_hot line from 30 cycles at
-1,200 steps, each started from the settled state of a trial layout that differed only in the
-stage-3 PMOS length. Those states came from the lines before them over 100 to 150 cycles at 200 or
+1,200 steps, each started from the settled state of a trial layout that differed in the
+stage-3 PMOS length and the wells' places. Those states came from the lines before them over 100 to 150 cycles at 200 or
 300 steps, then 40 to 60 cycles at the deck's own steps. Each run saved every labelled node, as
 here for a typical run:
 
