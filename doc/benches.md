@@ -277,15 +277,14 @@ At typical the bias stage carries most of it. In sample 15 its two halves drew 4
 were of the least length, four fingers of 2 um by 0.13 um, whose mean threshold shifts differed by
 9.4 mV between the two halves, and whose drawn length varies by 2 nm, 1.5 % of 0.13 um. The bias
 NMOS are now 0.3 um long. On the same sample's drawn values, scaled to the longer devices, the
-probe read 5.54 %, and in the CI run at commit 5ca5a18 the 40 samples read
-0.19 % to 6.05 % at typical.
+probe read 5.54 %. Results gives the 40 samples of the pump as built.
 
 At fast_hot the stage-3 PMOS carry sample 4. The mean drawn lengths of its two devices differed by
-2.0 nm, and their thresholds by 0.1 mV. In the pump as built, 9 of the 40 samples at fast_hot read
-over 10 %, up to 15.03 %, and stage 3 carries the worst of them: in sample 26 of the trial layout
-with 0.18 um stage-3 PMOS its NMOS alone read 6.70 % and its PMOS 7.07 %. The row mismatch_hot prints these figures as a stretch
-row, because the locked pending list has no key for a row of our own, and signoff/pending lists
-them as obelo:miss:mismatch_hot (Results).
+2.0 nm, and their thresholds by 0.1 mV. Stage 3 also carries the worst samples of the pump as
+built, which misses at fast_hot (Results): in sample 26 of the trial layout with 0.18 um stage-3
+PMOS its NMOS alone read 6.70 % and its PMOS 7.07 %. The row mismatch_hot is a stretch row,
+because the locked pending list has no key for a row of our own, and signoff/pending lists its
+figure as obelo:miss:mismatch_hot.
 
 Three attempts on the stage-3 PMOS at fast_hot missed the row. Each ran the 40 seeds of phase_hot
 from its own settled state, and the restart row at slow_cold.
