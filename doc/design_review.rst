@@ -238,7 +238,7 @@ commit 2e5dc77, whose ``signoff run signoff/pump.toml`` ran every bench on the e
      - With the bipolars and 1 uA, sample 15 read 10.50 % at typical.
      - Blocks a requirement.
      - Bias NMOS lengthened to 0.3 um. fast_hot still reaches 15.03 %.
-     - mismatch; mismatch_hot, a stretch row (doc/benches.md).
+     - mismatch; mismatch_hot, listed unmet.
 
 Two concerns came without numbers. An ABBA pair whose end diffusions both belong to one device
 loads U and D unequally, so the plan asks for equal drain diffusion in the extracted netlist of

@@ -282,9 +282,8 @@ probe read 5.54 %. Results gives the 40 samples of the pump as built.
 At fast_hot the stage-3 PMOS carry sample 4. The mean drawn lengths of its two devices differed by
 2.0 nm, and their thresholds by 0.1 mV. Stage 3 also carries the worst samples of the pump as
 built, which misses at fast_hot (Results): in sample 26 of the trial layout with 0.18 um stage-3
-PMOS its NMOS alone read 6.70 % and its PMOS 7.07 %. The row mismatch_hot is a stretch row,
-because the locked pending list has no key for a row of our own, and signoff/pending lists its
-figure as obelo:miss:mismatch_hot.
+PMOS its NMOS alone read 6.70 % and its PMOS 7.07 %. The row mismatch_hot is the mismatch row at
+fast_hot. It fails, and signoff/pending lists it as unmet after the three attempts below.
 
 Three attempts on the stage-3 PMOS at fast_hot missed the row. Each ran the 40 seeds of phase_hot
 from its own settled state, and the restart row at slow_cold.
@@ -306,9 +305,9 @@ of the edited runs scale with the kit's own formulas, so they are new draws, as 
 The right-hand column comes from `.ci/run` at commit 5ca5a18, with the bias NMOS 0.3 um long.
 `signoff sim signoff/pump.toml BENCH` on the same cells before that run gave the same figures to every
 printed digit. The middle column is the CI run at commit 030a4fa, whose bias NMOS were
-0.13 um long and whose phase deck had no well bipolars and 1.05 uA of load. vout_1u, mismatch and
-core_area hold. Every other row of the specification misses at one corner at least, and
-signoff/pending lists each with its figure.
+0.13 um long and whose phase deck had no well bipolars and 1.05 uA of load. vout_1u and core_area
+hold, and mismatch holds at typical and fails at fast_hot. Every other row of the specification
+misses at one corner at least, and signoff/pending lists each with its figure.
 
 | row | limit | corner | CI at 030a4fa | CI at 5ca5a18 |
 |---|---|---|---|---|
@@ -319,6 +318,7 @@ signoff/pending lists each with its figure.
 | forward_gain | at most 0.45 V | typical, slow_cold, fast_hot | 0.676, 0.674, 0.695 V | 0.673, 0.684, 0.690 V |
 | forward_startup | at most 0.45 V | typical, slow_cold, fast_hot | 0.651, 0.589, 0.620 V | 0.662, 0.678, 0.608 V |
 | mismatch | at most 10 % in each of 40 samples | typical | 0.03 % to 3.94 %, median 1.04 %, without the bipolars | 0.19 % to 6.05 %, median 1.14 % |
+| mismatch_hot | at most 10 % in each of 40 samples | fast_hot | not run | 0.61 % to 15.03 %, median 4.75 %, 9 over 10 % |
 | core_area | at most 30,000 um2 | | 29,708 um2 | 29,708 um2 |
 | efficiency (stretch) | at least 50 % | typical, slow_cold, fast_hot | 13.5, 59.6, 6.0 % | 13.2, 57.9, 5.9 % |
 
@@ -334,7 +334,6 @@ The project's own rows are these. doc/load_switch.md gives the switch's figures 
 | mismatch_nominal | at most 10 % | typical | 0.68 %, without the bipolars | 1.00 % |
 | phase_drift | at most 0.5 % in each of 40 samples | typical | 0.002 % to 0.291 % | 0.005 % to 0.173 % |
 | phase_drift_nominal | at most 0.5 % | typical | 0.025 % | 0.007 % |
-| mismatch_hot (stretch) | at most 10 % in each of 40 samples | fast_hot | not run | 0.61 % to 15.03 %, median 4.75 %, 9 over 10 % |
 | phase_drift_hot | at most 0.5 % in each of 40 samples | fast_hot | not run | 0.003 % to 0.204 % |
 | restart_40us | at least 0.9 V | slow_cold | 0.049 V | 0.048 V |
 | restart_100us | at least 0.9 V | slow_cold | 0.053 V | 0.053 V |
@@ -343,9 +342,9 @@ With the well bipolars and 1.00 uA the phase deck on the cells of commit c99a2f1
 were 0.13 um long, read 0.05 % to 10.50 % at typical, median 1.77 %, and sample 15 failed the row.
 The same seeds at fast_hot, run in copies of the deck with an ideal 1.00 uA sink, read 0.15 % to
 19.84 %, median 6.05 %, with 14 samples over 10 %. The bias NMOS of 0.3 um bring typical to 6.05 %
-at most, and fast_hot to 15.03 % at most with 9 samples over 10 %, so mismatch holds and
-mismatch_hot misses. The mismatch samples of a new layout are new draws, since extraction numbers
-the fingers afresh, and the sample that reads worst moves.
+at most, and fast_hot to 15.03 % at most with 9 samples over 10 %, so the mismatch row holds at
+typical and fails at fast_hot. The mismatch samples of a new layout are new draws, since
+extraction numbers the fingers afresh, and the sample that reads worst moves.
 
 The longer bias NMOS leak less from U4 and D4 into VOUT, so V4 settles 3 mV higher at typical and
 holds higher during the start-up at slow_cold. The forward bias of the stage-3 NMOS well over U3
