@@ -286,7 +286,8 @@ PMOS its NMOS alone read 6.70 % and its PMOS 7.07 %. The row mismatch_hot is the
 fast_hot. It fails, and signoff/pending lists it as unmet after the three attempts below.
 
 Three attempts on the stage-3 PMOS at fast_hot missed the row. Each ran the 40 seeds of phase_hot
-from its own settled state, and the restart row at slow_cold.
+from its own settled state, and the restart row at slow_cold. characterise/mismatch_hot holds a
+record of each, which the row names.
 
 | stage-3 PMOS | how run | fast_hot, over 10 % | largest | restart_40us |
 |---|---|---|---|---|
