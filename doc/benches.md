@@ -285,21 +285,9 @@ built, which misses at fast_hot (Results): in sample 26 of the trial layout with
 PMOS its NMOS alone read 6.70 % and its PMOS 7.07 %. The row mismatch_hot is the mismatch row at
 fast_hot. It fails, and signoff/pending lists it as unmet after the three attempts below.
 
-Three attempts on the stage-3 PMOS at fast_hot missed the row. Each ran the 40 seeds of phase_hot
-from its own settled state, and the restart row at slow_cold. characterise/mismatch_hot holds a
-record of each, which the row names.
-
-| stage-3 PMOS | how run | fast_hot, over 10 % | largest | restart_40us |
-|---|---|---|---|---|
-| 60 um by 0.13 um, as built | the CI run at commit 5ca5a18 | 9 of 40 | 15.03 % | 0.048 V |
-| 60 um by 0.18 um | `signoff sim` on a drawn trial layout | 4 of 40 | 12.32 % | 0.039 V |
-| 60 um by 0.15 um | the built cells with the devices edited | 6 of 40 | 13.34 % | 0.045 V, edited cells of c99a2f1 |
-| 90 um by 0.13 um | the built cells with the devices edited | 10 of 40 | 16.13 % | 0.049 V, edited cells of c99a2f1 |
-
-The 0.18 um devices took restart_40us down by a fifth and restart_100us from 0.053 V to 0.045 V,
-so they stay out. The restart runs of the edited rows edited the cells of commit c99a2f1, where the
-bias NMOS edited alone read 0.048 V. Edited devices keep the extracted wiring of the cells. The mismatch draws
-of the edited runs scale with the kit's own formulas, so they are new draws, as on a new layout.
+Three attempts on the stage-3 PMOS at fast_hot missed the row, and characterise/mismatch_hot
+holds a record of each, which the row names. The best, 60 um by 0.18 um, read 12.32 % at most and
+took restart_40us down to 0.039 V, so the stage-3 PMOS stay 0.13 um long.
 
 ## Results
 

@@ -8,11 +8,10 @@ mismatch_hot of signoff/pump.toml.
 The stage-3 PMOS were drawn 60 um wide and 0.18 um long, against 60 um by 0.13 um as built. The
 bias NMOS were 0.3 um long, as built.
 
-At fast_hot the stage-3 PMOS carry the worst sample. Split by device group on its drawn values,
-sample 4 on the cells of commit c99a2f1 read 8.60 % with the stage-3 PMOS drawn alone, against
-1.54 % for the nominal pump, and their two devices differed by 2.0 nm in mean drawn length. The
-longer channel takes the same length spread on a larger length, so each half's drive should
-depend less on it.
+At fast_hot the stage-3 PMOS carry the worst sample, as the split by device group in
+doc/benches.md (What sets the mismatch) shows, and their two devices differed by 2.0 nm in mean
+drawn length. The longer channel takes the same length spread on a larger length, so each half's
+drive should depend less on it.
 
 ## How it was run
 
