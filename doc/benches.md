@@ -326,6 +326,11 @@ The project's own rows are these. doc/load_switch.md gives the switch's figures 
 | phase_drift_hot | at most 0.5 % in each of 40 samples | fast_hot | not run | 0.003 % to 0.204 % |
 | restart_40us | at least 0.9 V | slow_cold | 0.049 V | 0.048 V |
 | restart_100us | at least 0.9 V | slow_cold | 0.053 V | 0.053 V |
+| oxide_load, oxide_startup, oxide_switch, oxide_restart, oxide_restart_long | at most 1.32 V | typical, slow_cold, fast_hot | no row | no row |
+
+The oxide rows hold oxide_v, the largest voltage from gate to source, drain or body of any LV
+device over each run, as the plan asks. No bench prints it yet, so each row fails for the missing
+figure and signoff/pending lists them as not built.
 
 With the well bipolars and 1.00 uA the phase deck on the cells of commit c99a2f1, whose bias NMOS
 were 0.13 um long, read 0.05 % to 10.50 % at typical, median 1.77 %, and sample 15 failed the row.
